@@ -4,18 +4,25 @@
 
 * integrator
 XOPA VCM S VINT IB_OPA VDD VSS cesta_opamp
-XCI1 VINT S cap_cmim w=25.8u l=25.8u ; C_INT, four 1 pF units
+
+* C_INT, eight 1 pF units
+* 8 pF keeps the feedback factor near 0.3 with 16 pF and the pads on S
+XCI1 VINT S cap_cmim w=25.8u l=25.8u
 XCI2 VINT S cap_cmim w=25.8u l=25.8u
 XCI3 VINT S cap_cmim w=25.8u l=25.8u
 XCI4 VINT S cap_cmim w=25.8u l=25.8u
+XCI5 VINT S cap_cmim w=25.8u l=25.8u
+XCI6 VINT S cap_cmim w=25.8u l=25.8u
+XCI7 VINT S cap_cmim w=25.8u l=25.8u
+XCI8 VINT S cap_cmim w=25.8u l=25.8u
 
-* offset charge, 0.5 pF stepped by the phase logic
-XCOF S COFF cap_cmim w=18.2u l=18.2u
+* C_OFF, one unit of the same array, stepped by the phase logic
+XCOF S COFF cap_cmim w=25.8u l=25.8u
 
 * control OTA and series NMOS
 XOTA VINT VCTL X REL RELB IB_OTA VDD VSS cesta_ota
 
 * wire estimates
-CW1 S VSS 20f
-CW2 VINT VSS 20f
+CW1 S VSS 40f
+CW2 VINT VSS 40f
 .ends cesta_core
