@@ -5,7 +5,7 @@ CONFIG := signoff/cesta_cap.toml
 CORNER ?= tt
 BENCH ?= convert
 
-.PHONY: all convert sim test unit signoff pending clean
+.PHONY: all convert sim test unit signoff pending clean rules rules-test
 
 all: test
 
@@ -40,6 +40,15 @@ test: unit
 	$(MAKE) --no-print-directory pending; \
 	echo "sign-off exit status $$status"; \
 	grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/unit.log; exit $$status
+
+# Test the latch-up and wide-metal spacing checker on generated layouts
+rules-test:
+	@mkdir -p build
+	set -o pipefail; tclsh tests/rules_test.tcl | tee build/rules_test.log
+
+# Check the core layout for LU.b and wide-metal spacing, failing on any violation
+rules:
+	tclsh layout/rules/check_rules.tcl -strict build/layout/cesta_core.gds cesta_core
 
 clean:
 	rm -rf build spec
