@@ -4,8 +4,9 @@ SHELL := /bin/bash
 CONFIG := signoff/cesta_cap.toml
 CORNER ?= tt
 BENCH ?= convert
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all convert sim test unit signoff pending clean
+.PHONY: all convert sim test unit layout signoff pending clean
 
 all: test
 
@@ -21,6 +22,18 @@ sim:
 unit:
 	@mkdir -p build
 	set -o pipefail; tclsh tests/post_test.tcl | tee build/unit.log
+
+# Draw cesta_core and write its GDS in a fresh Magic run
+# Magic writes the rppd without EXTBlock (111/0), which the kit's LVS needs, so extblock.py adds it.
+layout: build/layout/cesta_core.gds
+
+build/layout/cesta_core.gds: layout/cesta_core.tcl layout/extblock.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/cesta_core.tcl > draw.log 2>&1
+	grep '^cesta_core:' build/layout/draw.log
+	cd build/layout && printf 'load cesta_core\ngds write cesta_core\nquit -noprompt\n' | $(MAGIC) > gds.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $@
 
 # Run every configuration through signoff, then print the open items
 signoff:

@@ -22,7 +22,4 @@ XCOF S COFF cap_cmim w=25.8u l=25.8u
 * control OTA and series NMOS
 XOTA VINT VCTL X REL RELB IB_OTA VDD VSS cesta_ota
 
-* wire estimates
-CW1 S VSS 40f
-CW2 VINT VSS 40f
 .ends cesta_core

@@ -33,11 +33,4 @@ xrnull first zero VSS rppd w=1u l=24u b=0
 * 0.6 pF gives about 70 MHz at ss_cold with 30 uA in the tail, bottom plate on OUT
 xcmiller zero OUT cap_cmim w=20u l=20u
 
-* wire estimates
-cwire_first first VSS 5f
-cwire_mirror mirror VSS 3f
-cwire_tail tail VSS 3f
-cwire_zero zero VSS 5f
-cwire_bias IBN VSS 5f
-
 .ends cesta_opamp

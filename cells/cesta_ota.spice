@@ -41,15 +41,4 @@ XMHOLD_ZERO ZERO RELB MIRROR VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=
 XM3 X GATE SOURCE3 VSS sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u  ; with its switch about 85 ohm at the 0.7 V ceiling at ss_cold, L 0.13 um for the highest Vt at ff_hot
 XMBLOCK SOURCE3 REL VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  ; full VDD on its gate, a small part of the on resistance
 
-* wire estimates
-CW1 GATE VSS 10f
-CW2 ZERO VSS 5f
-CW3 SOURCE3 VSS 10f
-CW4 MIRROR VSS 3f
-CW5 FOLLOW_INT VSS 3f
-CW6 FOLLOW_CTL VSS 3f
-CW7 TAIL_INT VSS 3f
-CW8 TAIL_CTL VSS 3f
-CW9 PBIAS VSS 3f
-CW10 IBN VSS 5f
 .ends cesta_ota
