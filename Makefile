@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCH ?= convert
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all convert sim test unit layout signoff pending clean
+.PHONY: all convert sim test unit layout picture signoff pending clean
 
 all: test
 
@@ -35,8 +35,12 @@ build/layout/cesta_core.gds: layout/cesta_core.tcl layout/extblock.py
 	cd build/layout && printf 'load cesta_core\ngds write cesta_core\nquit -noprompt\n' | $(MAGIC) > gds.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
 
+# Draw the layout picture for the documentation
+picture: build/layout/cesta_core.gds
+	$(PYTHON_EXE) layout/plot.py $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/cesta_core_layout.png
+
 # Run every configuration through signoff, then print the open items
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "== signoff run $$config"; \

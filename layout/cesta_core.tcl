@@ -1,8 +1,5 @@
 # cesta_core layout
 
-# Every device sits in one row at y = 0 and reaches a channel of Metal3 tracks
-# above it on Metal2. The capacitors sit above the channel and drop to it on Metal4.
-
 # Open the top cell
 load cesta_core
 box values 0 0 0 0
@@ -16,6 +13,7 @@ proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
+# Paint one rectangle, corners in um
 proc rect {layer x1 y1 x2 y2} {
     box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
@@ -32,6 +30,7 @@ proc place {name device x y parameters} {
     return $bbox($name)
 }
 
+# Find the centre of a device's pin label
 proc pin {instance label} {
     findlabel $instance/$label
     lassign [box values] x1 y1 x2 y2
@@ -198,27 +197,28 @@ proc mim {name side x y top bottom} {
     drop $top [expr {$centre + 4.0}] $y metal6
 }
 
-# Op-amp input pair
+# Draw the op-amp input pair
 # Units of two fingers share a source, four a side in ABBA ABBA order, dummies at both ends.
 proc opamp_pair {} {
     set w 5
     set l 1
+    set unit_fingers 2
     group_begin
     mos pair_dummy_left nmos $w $l 1 VSS VSS VSS
     set index 0
     foreach side {plus minus minus plus plus minus minus plus} {
         incr index
         if {$side eq "plus"} {
-            mos pair_$index nmos $w $l 2 first VCM tail
+            mos pair_$index nmos $w $l $unit_fingers first VCM tail
         } else {
-            mos pair_$index nmos $w $l 2 mirror S tail
+            mos pair_$index nmos $w $l $unit_fingers mirror S tail
         }
     }
     mos pair_dummy_right nmos $w $l 1 VSS VSS VSS
     group_end
 }
 
-# Op-amp bias mirror, diode fingers between tail fingers
+# Draw the op-amp bias mirror, diode fingers between tail fingers
 proc opamp_bias {} {
     set w 5
     set l 2
@@ -235,7 +235,7 @@ proc opamp_bias {} {
     group_end
 }
 
-# Op-amp PMOS mirror load, interdigitated
+# Draw the op-amp PMOS mirror load, interdigitated
 proc opamp_load {} {
     set w 2.5
     set l 0.5
@@ -250,53 +250,68 @@ proc opamp_load {} {
     }
 }
 
-# Op-amp output stage and Miller compensation
+# Draw the op-amp output stage and its nulling resistor
 proc opamp_output {} {
-    mos drive pmos 2.5 0.5 12 VINT first VDD VDD
+    set drive {2.5 0.5 12}
+    set sink {5 2 16}
+    set null {1 12 2}
+    mos drive pmos {*}$drive VINT first VDD VDD
     group_begin
-    mos sink nmos 5 2 16 VINT IB_OPA VSS
+    mos sink nmos {*}$sink VINT IB_OPA VSS
     group_end
-    resistor null 1 12 2 first zero
+    resistor null {*}$null first zero
 }
 
-# OTA bias diode and its sinks
+# Draw the OTA bias diode, its sinks and the followers
 proc ota_bias {} {
+    set diode {1 2 10}
+    set sink {1 2 1}
+    set follower {4 0.5 1}
     group_begin
-    mos ota_bias nmos 1 2 10 IB_OTA IB_OTA VSS
-    mos sink_int nmos 1 2 1 follow_int IB_OTA VSS
-    mos sink_ctl nmos 1 2 1 follow_ctl IB_OTA VSS
-    mos sink_pbias nmos 1 2 1 pbias IB_OTA VSS
-    mos follow_int nmos 4 0.5 1 VDD VINT follow_int
-    mos follow_ctl nmos 4 0.5 1 VDD VCTL follow_ctl
+    mos ota_bias nmos {*}$diode IB_OTA IB_OTA VSS
+    mos sink_int nmos {*}$sink follow_int IB_OTA VSS
+    mos sink_ctl nmos {*}$sink follow_ctl IB_OTA VSS
+    mos sink_pbias nmos {*}$sink pbias IB_OTA VSS
+    mos follow_int nmos {*}$follower VDD VINT follow_int
+    mos follow_ctl nmos {*}$follower VDD VCTL follow_ctl
     group_end
 }
 
-# OTA PMOS tails and degenerated input pair
+# Draw the OTA PMOS tails, the degenerated input pair and its resistor
 proc ota_pair {} {
-    mos pbias pmos 2 1 1 pbias pbias VDD VDD
-    mos tail_int pmos 2 1 2 tail_int pbias VDD VDD
-    mos tail_ctl pmos 2 1 2 tail_ctl pbias VDD VDD
-    mos in_ctl pmos 4 0.5 1 ota_mirror follow_ctl tail_ctl tail_ctl
-    mos in_int pmos 4 0.5 1 gate follow_int tail_int tail_int
-    resistor degen 0.5 12.5 8 tail_ctl tail_int
+    set diode {2 1 1}
+    set tail {2 1 2}
+    set input {4 0.5 1}
+    set degeneration {0.5 12.5 8}
+    mos pbias pmos {*}$diode pbias pbias VDD VDD
+    mos tail_int pmos {*}$tail tail_int pbias VDD VDD
+    mos tail_ctl pmos {*}$tail tail_ctl pbias VDD VDD
+    mos in_ctl pmos {*}$input ota_mirror follow_ctl tail_ctl tail_ctl
+    mos in_int pmos {*}$input gate follow_int tail_int tail_int
+    resistor degen {*}$degeneration tail_ctl tail_int
 }
 
-# M3 between its replica fingers, all in one orientation, with the blocking switch
+# Draw M3 between its replica fingers, all in one orientation, then its switches
 proc ota_m3 {} {
-    set m3_fingers 16
-    set replica_fingers 2
+    set m3 {4 0.13 16}
+    set replica {4 0.13 2}
+    set block {5 0.13 4}
+    set hold {2 0.13 1}
+    set zero {0.5 12.5 4}
     group_begin
-    mos replica_diode nmos 4 0.13 $replica_fingers ota_mirror ota_mirror VSS
-    mos m3 nmos 4 0.13 $m3_fingers X gate source3
-    mos replica_out nmos 4 0.13 $replica_fingers gate ota_mirror VSS
-    mos block nmos 5 0.13 4 source3 REL VSS
-    mos hold_gate nmos 2 0.13 1 gate RELB ota_mirror
-    mos hold_zero nmos 2 0.13 1 zero_ota RELB ota_mirror
+    mos replica_diode nmos {*}$replica ota_mirror ota_mirror VSS
+    mos m3 nmos {*}$m3 X gate source3
+    mos replica_out nmos {*}$replica gate ota_mirror VSS
+    mos block nmos {*}$block source3 REL VSS
+    mos hold_gate nmos {*}$hold gate RELB ota_mirror
+    mos hold_zero nmos {*}$hold zero_ota RELB ota_mirror
     group_end
-    resistor zero 0.5 12.5 4 gate zero_ota
+    resistor zero {*}$zero gate zero_ota
 }
 
 # Draw the device row
+# Every device sits in one row at y = 0 and reaches up on Metal2 to a channel of Metal3
+# tracks, one a net. The capacitors sit above the channel and drop to it on Metal4.
 opamp_pair
 opamp_bias
 opamp_load
@@ -324,7 +339,7 @@ foreach net $nets {
 }
 set cap_y [expr {$channel + [llength $nets] * 1.0 + 8.0}]
 
-# C_INT and C_OFF, nine units in one array, C_OFF at the lower right
+# Draw C_INT and C_OFF as nine units of one array, C_OFF at the lower right
 # The 5 um gaps keep the C_OFF strap on TopMetal1 1.64 um clear of the V_INT plates.
 proc cap_array {x y} {
     set side 25.8

@@ -67,6 +67,47 @@ are not measured yet and are listed in signoff/pending, as is lambda, which miss
 | integrator op-amp phase margin in its worst feedback configuration | at least 55 | 71.415 | deg | ff_hot | 71.415 | 75.825 | met on the schematic |
 | charge-transfer control loop phase margin | at least 45 | 61.593 | deg | ff_hot | 61.593 | 63.999 | met on the schematic |
 
+## Drawn core
+
+cesta_core (the integrator op-amp, the control OTA with M3, C_INT and C_OFF) is drawn by
+layout/cesta_core.tcl, a Magic script that places the kit's generated devices and paints every
+wire and via by coordinates. The devices sit in one row under a channel of Metal3 tracks, one a
+net, and the capacitors sit above the channel. Each group of devices is drawn by its own short
+procedure with its sizes at the top, so a group can be redrawn alone.
+
+![cesta_core layout](doc/cesta_core_layout.png)
+
+| Group | Arrangement |
+|---|---|
+| op-amp input pair | eight two-finger units in ABBA ABBA order with a dummy at each end, in a substrate ring |
+| op-amp bias mirror | diode fingers between the tail fingers, in a substrate ring |
+| op-amp PMOS mirror | diode and output fingers in ABBA order, each in its own n-well ring |
+| M3 and its replica | the replica fingers on both sides of M3, all in one orientation |
+| C_INT and C_OFF | nine 1 pF units of one 3 x 3 array, C_OFF at the lower right |
+| resistors | straight rppd segments in series, in a substrate ring |
+
+The netlists of the core, the op-amp and the OTA carry no estimated wire loads any more, because
+the extraction gives them. signoff/cesta_core.toml checks DRC and LVS and runs benches/stab_core.sp
+on the extracted core at tt, ss_cold and ff_hot. The bench breaks the control loop at X between
+the core and the multiplexer, with the 8 pF reference selected, the test capacitor and a 16 pF
+sensor unselected, and 3 pF behind 100 ohm on each sensor pin.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout decks | no errors |
+| LVS | 39 devices and 12 ports match |
+| area | 287.9 x 141.9 um (40,872 um2) |
+| extracted wiring capacitance | 873 fF in all, 115 fF on S, 120 fF on V_INT |
+
+| Corner | Control loop phase margin (deg) | Crossover (MHz) |
+|---|---|---|
+| tt | 61.0 | 3.86 |
+| ss_cold | 62.5 | 4.36 |
+| ff_hot | 57.0 | 3.58 |
+
+The limit is 45 deg. The converter benches in signoff/cesta_cap.toml still simulate the core's
+schematic, as signoff/pending says.
+
 ## Using it
 
 You need the IHP SG13G2 kit under $PDK_ROOT, ngspice, Tcl, make and `signoff`, the project's
@@ -84,11 +125,20 @@ Run the measurement tests and the whole sign-off, then print the open items:
 
 `make sim BENCH=lambda CORNER=ss_cold` runs one bench at one corner while you design.
 
+Draw the core into build/layout/cesta_core.gds and check it on its own:
+
+    make layout
+    signoff run signoff/cesta_core.toml
+
+You need Magic and KLayout's Python module ($PYTHON_EXE) for the layout. `make picture`
+redraws doc/cesta_core_layout.png from the GDS.
+
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
+| layout/ | the Magic script that draws cesta_core, the GDS patch for the rppd and the picture script |
 | benches/ | the ngspice decks, their shared harness and the period measurement (Tcl) |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | tests of the measurement scripts, their inputs and the planted faults |
