@@ -4,8 +4,9 @@ SHELL := /bin/bash
 CONFIG := signoff/cesta_cap.toml
 CORNER ?= tt
 BENCH ?= convert
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all convert sim test unit signoff pending clean rules rules-test
+.PHONY: all convert sim test unit layout picture signoff pending clean rules rules-test
 
 all: test
 
@@ -22,8 +23,24 @@ unit:
 	@mkdir -p build
 	set -o pipefail; tclsh tests/post_test.tcl | tee build/unit.log
 
+# Draw cesta_core and write its GDS in a fresh Magic run
+# Magic writes the rppd without EXTBlock (111/0), which the kit's LVS needs, so extblock.py adds it.
+layout: build/layout/cesta_core.gds
+
+build/layout/cesta_core.gds: layout/cesta_core.tcl layout/extblock.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/cesta_core.tcl > draw.log 2>&1
+	grep '^cesta_core:' build/layout/draw.log
+	cd build/layout && printf 'load cesta_core\ngds write cesta_core\nquit -noprompt\n' | $(MAGIC) > gds.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# Draw the layout picture for the documentation
+picture: build/layout/cesta_core.gds
+	$(PYTHON_EXE) layout/plot.py $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/cesta_core_layout.png
+
 # Run every configuration through signoff, then print the open items
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "== signoff run $$config"; \
