@@ -23,6 +23,10 @@ xcint1 a s cap_cmim w=25.8u l=25.8u
 xcint2 a s cap_cmim w=25.8u l=25.8u
 xcint3 a s cap_cmim w=25.8u l=25.8u
 xcint4 a s cap_cmim w=25.8u l=25.8u
+xcint5 a s cap_cmim w=25.8u l=25.8u
+xcint6 a s cap_cmim w=25.8u l=25.8u
+xcint7 a s cap_cmim w=25.8u l=25.8u
+xcint8 a s cap_cmim w=25.8u l=25.8u
 * comparator input and wire estimate
 ccomparator a 0 60f
 
@@ -31,7 +35,7 @@ vprobe b a dc 0 ac {probe_voltage}
 iprobe 0 b dc 0 ac {probe_current}
 
 * C_OFF held low in transfer, driver output estimate
-xcoff s coff cap_cmim w=18.2u l=18.2u
+xcoff s coff cap_cmim w=25.8u l=25.8u
 rcoff coff 0 1k
 cwire_s s 0 20f
 
@@ -57,11 +61,12 @@ xtest_tgp test_a vdd_loop x vdd_loop sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p
 xtest_short test_a 0 bus 0 sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * 16 pF sensor on the pins, unselected, so its drive plate floats
-csensor sensor_a bus 16p
-rpin_a sensor_a pin_a 20
-cpin_a pin_a 0 0.25p
-rpin_b bus pin_b 20
-cpin_b pin_b 0 0.25p
+csensor lead_a lead_b 16p
+* sensor behind 100 ohm leads, 3 pF pads on both pins
+rlead_a sensor_a lead_a 100
+cpad_a sensor_a 0 3p
+rlead_b bus lead_b 100
+cpad_b bus 0 3p
 xsensor_tgn sensor_a 0 x 0 sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xsensor_tgp sensor_a vdd_loop x vdd_loop sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xsensor_short sensor_a 0 bus 0 sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u

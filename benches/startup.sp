@@ -11,7 +11,7 @@ VREF sel_ref_src 0 0
 VTST sel_tst_src 0 0
 
 .control
-set tstop=3u
+set tstop=5.2u
 let sensor_nominal_pf = 12
 .include benches/include/run.sp
 .endc

@@ -1,6 +1,6 @@
 * cesta_bias reference currents, ladder taps and VRST buffer
 
-.subckt cesta_bias IREF VCM VCTL VCMC VRST IB_OPA IB_OTA IB_CMP IB_SRC VDD VSS
+.subckt cesta_bias IREF VCM VCTL VCMC VRST VPRE IB_OPA IB_OTA IB_CMP IB_SRC VDD VSS
 
 * reference input, sinks the bench's 20 uA
 XMN0 IREF IREF VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; long L for matching, about 0.48 V at 20 uA
@@ -44,7 +44,7 @@ XRC12 C1 VSS VSS rppd w=0.5u l=24u b=0
 * tap decoupling, NMOS gate capacitors
 XCD1 VSS VCM VSS VSS sg13_lv_nmos w=20u l=20u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; about 4.5 pF
 XCD2 VSS VCTL VSS VSS sg13_lv_nmos w=20u l=20u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; about 4.5 pF
-XCD3 VSS VCMC VSS VSS sg13_lv_nmos w=10u l=20u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; about 2.3 pF
+XCD3 VSS VCMC VSS VSS sg13_lv_nmos w=60u l=30u ng=3 as=14.4p ad=15.2p ps=81.44u pd=81.52u  ; about 20 pF, so a comparator kick moves VCMC ten times less
 
 * VRST buffer, 5T error amplifier
 XMN2 NTB IREF VSS VSS sg13_lv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; 2 uA tail, low gm keeps the loop slow
@@ -60,10 +60,18 @@ XMN6 VRST IREF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XCD4 VSS VRST VSS VSS sg13_lv_nmos w=60u l=30u ng=3 as=14.4p ad=15.2p ps=81.44u pd=81.52u  ; about 20 pF
 XCD5 VSS VRST VSS VSS sg13_lv_nmos w=60u l=30u ng=3 as=14.4p ad=15.2p ps=81.44u pd=81.52u  ; about 20 pF, 40 pF in all
 
+* drive-plate precharge, a twin of the VRST follower at the same current density
+* The RC keeps the twin's gate kicks off the VRST follower's gate.
+XRPG NG NGP VSS rppd w=0.5u l=192u b=0  ; about 100 kohm
+XCPG VSS NGP VSS VSS sg13_lv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; about 1.1 pF
+XMN7 VDD NGP VPRE VSS sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as the VRST follower
+XMN8 VPRE IREF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 10 uA, sets the twin's settling near 25 ns on 7 pF
+
 * wire estimates
 CW1 VCM VSS 20f
 CW2 VCTL VSS 20f
 CW3 VCMC VSS 20f
 CW4 VRST VSS 40f
 CW5 PREF VSS 20f
+CW6 VPRE VSS 20f
 .ends cesta_bias

@@ -1,6 +1,6 @@
 * cesta_mux capacitor selects, plate shorts and bus switches
 
-.subckt cesta_mux SEL_SNS SEL_REF SEL_TST S3 RST X BUS S VRST SNS_A REF_A TST_A VDD VSS
+.subckt cesta_mux SEL_SNS SEL_REF SEL_TST S3 RST S2 PRE X BUS S VRST VPRE SNS_A REF_A TST_A VDD VSS
 
 * select drivers from the pins
 XIS1 SNB SEL_SNS VDD VSS sg13g2_inv_1
@@ -19,10 +19,10 @@ XMTN TST_A TS X VSS sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32
 XMTP TST_A TSB X VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * bus switch drivers
-* The shorts get one buffer more than S2, so the bus is already floating when they open.
+* The shorts open one buffer after S2, so the bus is already floating when they open.
 XB3 G3 S3 VDD VSS sg13g2_buf_4
 XB3B G3B G3 VDD VSS sg13g2_inv_4
-XB2 G2 RST VDD VSS sg13g2_buf_4
+XB2 G2 S2 VDD VSS sg13g2_buf_4
 XB2B G2B G2 VDD VSS sg13g2_inv_4
 XBH1 GH0 RST VDD VSS sg13g2_buf_2
 XBH GH GH0 VDD VSS sg13g2_buf_4
@@ -38,6 +38,11 @@ XM3DS S G3B S VSS sg13_lv_nmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20
 XM2 BUS G2 VRST VSS sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; about 400 ohm
 XM2DB BUS G2B BUS VSS sg13_lv_nmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XM2DR VRST G2B VRST VSS sg13_lv_nmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* X precharge, half-size dummy on X for its channel charge
+XMPR X PRE VPRE VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; about 1 kohm, 7 ns on the pads
+XMPRD X PREB X VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XIPR PREB PRE VDD VSS sg13g2_inv_1
 
 * plate shorts, drive plate to bus
 XMHS SNS_A GH BUS VSS sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; about 400 ohm at V_CM at ss_cold

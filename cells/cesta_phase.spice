@@ -1,6 +1,6 @@
 * cesta_phase phase logic
 
-.subckt cesta_phase CMP S3 S3B RST RSTB REL RELB COFF OSC VDD VSS
+.subckt cesta_phase CMP S3 S3B RST RSTB S2 PRE REL RELB COFF OSC VDD VSS
 
 * comparator latch, opaque while blanked
 xlatch P CMP EN VDD VSS sg13g2_dlhq_1
@@ -39,6 +39,25 @@ xrstn RSTX PB P2 VDD VSS sg13g2_nor2_1
 xrst RST RSTX VDD VSS sg13g2_buf_4
 xrstb RSTB RSTX VDD VSS sg13g2_inv_4
 
+* precharge window, W after each reset starts
+* The RC rises slowly and is cleared at once when P rises, so every reset gets the same window.
+* 156 kohm with 0.75 pF, W near 80 ns, inside the shortest reset of about 165 ns
+xpdn NPD PB VDD VSS sg13g2_inv_1
+xrpd NPD PDR VSS rppd w=0.5u l=300u b=0
+xcpd PDR VSS cap_cmim w=22.4u l=22.4u
+xmpd PDR PB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdb PD PDR VDD VSS sg13g2_dlygate4sd3_1
+xpdd PD2 PD VDD VSS sg13g2_dlygate4sd3_1
+
+* PRE, X onto the precharge follower while the shorts are closed and S2 is still open
+xpdi PDI PD VDD VSS sg13g2_inv_1
+xpren PREN RSTX PDI VDD VSS sg13g2_nand2_1
+xpre PRE PREN VDD VSS sg13g2_inv_2
+
+* S2, bus onto VRST for the rest of the reset, one delay after PRE has opened
+xs2n S2N RSTX PD2 VDD VSS sg13g2_nand2_1
+xs2 S2 S2N VDD VSS sg13g2_inv_2
+
 * REL, on while P1 and P3
 xreln RELN P1 P3 VDD VSS sg13g2_nand2_1
 xrel REL RELN VDD VSS sg13g2_inv_2
@@ -47,9 +66,13 @@ xrelb RELB RELN VDD VSS sg13g2_buf_2
 * C_OFF drive, high while neither P2 nor P3
 xcoffo COFFO P2 P3 VDD VSS sg13g2_or2_1
 xcoffd COFFD COFFO VDD VSS sg13g2_inv_2
-* about 18 kohm with 0.5 pF, 10-90% edge near 20 ns, so the op-amp tracks the step without
-* pushing V_INT back across the threshold it has just left
+* The rising edge (into reset) goes through about 18 kohm, an edge near 40 ns with 1 pF, so
+* the op-amp can sink it. The falling edge (into transfer) must settle to 0.1 mV within the
+* shortest transfer, so a pull-down of about 6 kohm takes it, 11 time constants in 85 ns. A
+* faster edge kicked V_INT back across the threshold it had just left.
 xrcoff COFFD COFF VSS rppd w=0.5u l=35u b=0
+xrcofff COFF COFFF VSS rppd w=0.5u l=10u b=0
+xmcoff COFFF COFFO VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * oscillator output
 xosc OSC PB VDD VSS sg13g2_buf_1
@@ -65,5 +88,8 @@ cws3n S3N VSS 1f
 cwrstx RSTX VSS 1f
 cwreln RELN VSS 1f
 cwcoffd COFFD VSS 1f
+cwpdr PDR VSS 2f
+cwpre PRE VSS 3f
+cws2 S2 VSS 2f
 
 .ends cesta_phase

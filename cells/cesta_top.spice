@@ -3,7 +3,7 @@
 .subckt cesta_top VDD VSS IREF SNS_A SNS_B SEL_SNS SEL_REF SEL_TST OSC
 
 * references and bias
-XBIAS IREF VCM VCTL VCMC VRST IB_OPA IB_OTA IB_CMP IB_SRC VDD VSS cesta_bias
+XBIAS IREF VCM VCTL VCMC VRST VPRE IB_OPA IB_OTA IB_CMP IB_SRC VDD VSS cesta_bias
 
 * integrator and control loop
 XCORE VCM VCTL S VINT X COFF REL RELB IB_OPA IB_OTA VDD VSS cesta_core
@@ -13,9 +13,9 @@ XIREF S IB_SRC S3 S3B RST RSTB VDD VSS cesta_iref
 
 * comparator and phase logic
 XCMP VINT VCMC CMP IB_CMP VDD VSS cesta_comp
-XPH CMP S3 S3B RST RSTB REL RELB COFF OSC VDD VSS cesta_phase
+XPH CMP S3 S3B RST RSTB S2 PRE REL RELB COFF OSC VDD VSS cesta_phase
 
 * capacitor multiplexer, the sensor's pickup pin is the bus
-XMUX SEL_SNS SEL_REF SEL_TST S3 RST X SNS_B S VRST SNS_A REF_A TST_A VDD VSS cesta_mux
+XMUX SEL_SNS SEL_REF SEL_TST S3 RST S2 PRE X SNS_B S VRST VPRE SNS_A REF_A TST_A VDD VSS cesta_mux
 XCAP REF_A TST_A SNS_B VSS cesta_caps
 .ends cesta_top

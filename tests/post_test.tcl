@@ -129,6 +129,21 @@ check edge_count_range_both_orders {
         error "chatter first: $fewest $most"
     }
 }
+check slope_known_and_signed {
+    set times {0 1e-9 2e-9 3e-9 4e-9}
+    expect_near [wave::slope_before $times {0.5 0.49 0.47 0.44 0.40} 4e-9 2e-9] -3.5e7 1
+    expect_near [wave::slope_before $times {0.40 0.44 0.47 0.49 0.5} 4e-9 2e-9] 1.5e7 1
+    expect_error {wave::slope_before $times {0 0 0 0 0} 1e-9 2e-9} "*outside the waveform*"
+}
+check time_above_known {
+    # high from 2.5 to 6.5, of which 4 to 6.5 lies in the second window
+    set times {0 1 2 3 4 5 6 7 8}
+    set values {0 0 0 1 1 1 1 0 0}
+    expect_near [wave::time_above $times $values 0.5 0 8] 4.0 1e-9
+    expect_near [wave::time_above $times $values 0.5 4 8] 2.5 1e-9
+    expect_near [wave::time_above $times [lmap v $values {expr {1 - $v}}] 0.5 0 8] 4.0 1e-9
+    expect_error {wave::time_above $times $values 0.5 3 3} "empty interval*"
+}
 check average_known {
     expect_near [wave::average {0 1 2 3 4} {0 2 2 2 0} 0 4] 1.5 1e-9
 }

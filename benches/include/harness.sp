@@ -11,12 +11,13 @@ RSNS sel_sns_src sel_sns 1k
 RSEL sel_ref_src sel_ref 1k
 RTST sel_tst_src sel_tst 1k
 
-* sensor with its pin loads
-CX sns_a sns_b {c_sensor}
-RPA sns_a pad_a 20
-CPA pad_a 0 0.25p
-RPB sns_b pad_b 20
-CPB pad_b 0 0.25p
+* sensor behind its leads, pad, ESD and bond on each pin
+.param r_lead=100
+CPA sns_a 0 3p
+RLA sns_a lead_a {r_lead}
+CX lead_a lead_b {c_sensor}
+RLB lead_b sns_b {r_lead}
+CPB sns_b 0 3p
 
 XDUT vdd 0 iref_pin sns_a sns_b sel_sns sel_ref sel_tst osc cesta_top
 COSC osc 0 20f

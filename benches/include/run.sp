@@ -4,7 +4,7 @@ set wr_singlescale
 set wr_vecnames
 
 * run the phases
-save v(osc) v(sel_sns) v(sel_ref) v(sel_tst) v(xdut.cmp) v(xdut.s3) v(xdut.x) v(xdut.vint) v(xdut.vcmc) v(xdut.vrst) v(xdut.vcm) v(xdut.s) v(sns_a) v(sns_b) v(xdut.ref_a) v(xdut.tst_a) i(vdd) i(vmrb) i(vmtb)
+save v(osc) v(sel_sns) v(sel_ref) v(sel_tst) v(xdut.cmp) v(xdut.s3) v(xdut.x) v(xdut.vint) v(xdut.vcmc) v(xdut.vrst) v(xdut.vcm) v(xdut.s) v(xdut.coff) v(sns_a) v(sns_b) v(xdut.ref_a) v(xdut.tst_a) i(vdd) i(vmrb) i(vmtb)
 * Start from zero with uic, because the oscillator has no operating point. The 0.25 ns
 * step limit keeps the comparator's regeneration from stalling the kit models.
 tran 0.1n $tstop 0 0.25n uic
@@ -31,9 +31,10 @@ let vcmc = v(xdut.vcmc)
 let vrst = v(xdut.vrst)
 let vcm = v(xdut.vcm)
 let s = v(xdut.s)
+let coff = v(xdut.coff)
 let bus = v(sns_b)
 let sns_a = v(sns_a)
 let ref_a = v(xdut.ref_a)
 let tst_a = v(xdut.tst_a)
 let isupply = -i(vdd)
-wrdata wave.txt osc sel_sns sel_ref sel_tst cmp s3 x vint vcmc vrst vcm s bus sns_a ref_a tst_a isupply
+wrdata wave.txt osc sel_sns sel_ref sel_tst cmp s3 x vint vcmc vrst vcm s coff bus sns_a ref_a tst_a isupply

@@ -72,6 +72,7 @@ proc periods::watch {table phases label vdd} {
     set vcm [wave::column $table vcm]
     set s [wave::column $table s]
     set bus [wave::column $table bus]
+    set coff [wave::column $table coff]
 
     # Count comparator edges in each measured period
     set comparator_edges [concat [wave::crossings $times $cmp $level rise] [wave::crossings $times $cmp $level fall]]
@@ -94,6 +95,9 @@ proc periods::watch {table phases label vdd} {
         vrst_at_opening_mv opening {[wave::value_at $times $vrst $t] - [wave::value_at $times $vcm $t]}
         lag_at_opening_mv opening {[wave::value_at $times $s $t] - [wave::value_at $times $vcm $t]}
         x_at_trip_mv trips {[wave::value_at $times $x $t]}
+        vcmc_at_trip_mv trips {[wave::value_at $times $vcmc $t]}
+        coff_at_trip_mv trips {[wave::value_at $times $coff $t]}
+        slope_at_trip_mv_ns trips {1e-9 * [wave::slope_before $times $vint $t 2e-9]}
     } {
         set sum 0.0
         set number 0
@@ -115,6 +119,12 @@ proc periods::watch {table phases label vdd} {
             puts [format "plate_at_closing_mv_%s_%s = %.4f" $label $plate [expr {1000.0 * $sum / [llength $closing]}]]
         }
     }
+
+    # Split the measured periods into S3-closed and S3-open time
+    set periods [expr {[llength $edges] - 1}]
+    set closed [expr {[wave::time_above $times $s3 $level $first $last] / $periods}]
+    puts [format "s3_closed_ns_%s = %.4f" $label [expr {1e9 * $closed}]]
+    puts [format "s3_open_ns_%s = %.4f" $label [expr {1e9 * (($last - $first) / $periods - $closed)}]]
 
     # Find the hold margin above the low threshold while X still carries charge
     set margin {}

@@ -241,3 +241,44 @@ proc wave::read_values {path} {
     close $handle
     return $values
 }
+
+# Slope of a column over a window that ends at a time, in units per second
+proc wave::slope_before {times values time window} {
+    if {$window <= 0} {
+        error "slope window must be positive"
+    }
+    if {$time - $window < [lindex $times 0] || $time > [lindex $times end]} {
+        error "slope window at $time lies outside the waveform"
+    }
+    set late [value_at $times $values $time]
+    set early [value_at $times $values [expr {$time - $window}]]
+    return [expr {($late - $early) / $window}]
+}
+
+# Time that a column spends above a level between two times
+proc wave::time_above {times values level start end} {
+    if {$end <= $start} {
+        error "empty interval $start to $end"
+    }
+    set total 0.0
+    set previous_time {}
+    set previous_value {}
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $start && $previous_time < $end} {
+            set t0 [expr {max($previous_time, $start)}]
+            set t1 [expr {min($time, $end)}]
+            set v0 [value_at [list $previous_time $time] [list $previous_value $value] $t0]
+            set v1 [value_at [list $previous_time $time] [list $previous_value $value] $t1]
+            if {$v0 > $level && $v1 > $level} {
+                set total [expr {$total + $t1 - $t0}]
+            } elseif {$v0 > $level || $v1 > $level} {
+                # split the segment at its crossing
+                set cross [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+                set total [expr {$total + ($v0 > $level ? $cross - $t0 : $t1 - $cross)}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $total
+}

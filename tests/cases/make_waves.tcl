@@ -6,7 +6,7 @@
 # each period grows by high_growth, so a wrong skip or a falling-edge measure is caught.
 proc write_wave {path vdd phases} {
     set handle [open $path w]
-    puts $handle "time osc sel_sns sel_ref sel_tst cmp s3 x vint vcmc vrst vcm s bus sns_a ref_a tst_a isupply"
+    puts $handle "time osc sel_sns sel_ref sel_tst cmp s3 x vint vcmc vrst vcm s coff bus sns_a ref_a tst_a isupply"
     set time 0.0
     set low 0.0
     set high $vdd
@@ -26,7 +26,7 @@ proc write_wave {path vdd phases} {
                 set offset [expr {$time - $start}]
                 set osc [expr {$offset < $high_time ? $high : $low}]
                 set vint [expr {0.5 + 0.2 * sin(6.283 * $offset / $length)}]
-                puts $handle [format "%.6e %.4f %.4f %.4f %.4f %.4f %.4f 0.0 %.5f 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 %.6e" \
+                puts $handle [format "%.6e %.4f %.4f %.4f %.4f %.4f %.4f 0.0 %.5f 0.5 0.5 0.5 0.5 0.0 0.5 0.5 0.5 0.5 %.6e" \
                     $time $osc {*}$levels $osc $osc $vint 1e-4]
                 set time [expr {$time + $step}]
             }
