@@ -4,11 +4,11 @@ cesta_opamp integrator loop stability
 
 * integrator around one op-amp with a loop probe at its output
 * The 1 GH inductor closes the loop at DC only, because C_INT leaves the integrator with no DC feedback.
-.subckt integrator_loop VDD VCM selected=1e-18 fixed=0.12p probe_voltage=0 probe_current=0
+.subckt integrator_loop VDD VCM selected=1e-18 route=300 pad=1e-18 fixed=0.15p driver=18k probe_voltage=0 probe_current=0
 
-* op-amp with its bias current, both measured by vsense
+* op-amp alone through vsense, its bias current from the supply
 vsense VDD vdd_amp dc 0
-ibias vdd_amp ibn dc 10u
+ibias VDD ibn dc 10u
 * bias mirror output estimate
 cbias ibn 0 0.2p
 * ladder tap estimate
@@ -19,19 +19,35 @@ xamp inp s a ibn vdd_amp 0 cesta_opamp
 vprobe b a dc 0 ac {probe_voltage}
 iprobe 0 b dc 0 ac {probe_current}
 
-* comparator, follower gate and wire
-cout b 0 80f
+* comparator and OTA follower gates, wire
+cout b 0 0.12p
 
-* integrating capacitor and DC path
-xcint s b cap_cmim w=51.6u l=51.6u
+* C_INT, eight 1 pF units, and the DC path
+xcint1 b s cap_cmim w=25.8u l=25.8u
+xcint2 b s cap_cmim w=25.8u l=25.8u
+xcint3 b s cap_cmim w=25.8u l=25.8u
+xcint4 b s cap_cmim w=25.8u l=25.8u
+xcint5 b s cap_cmim w=25.8u l=25.8u
+xcint6 b s cap_cmim w=25.8u l=25.8u
+xcint7 b s cap_cmim w=25.8u l=25.8u
+xcint8 b s cap_cmim w=25.8u l=25.8u
 ldc b s 1G
 
-* summing node
-xcoff s coff cap_cmim w=18.2u l=18.2u
-* C_OFF driver output estimate
-rcoff coff 0 1k
+* C_OFF and its driver
+* Reset keeps the driver's 18 kohm. Transfer follows a fast R to T edge, so it takes a pull-down
+* of about 1 kohm, which loads S and the output more heavily and lowers the margin.
+xcoff s coff cap_cmim w=25.8u l=25.8u
+rcoff coff 0 {driver}
+
+* source drains and wire, plus the bus when S3 is closed
 cfixed s 0 {fixed}
-rselect s x 300
+
+* sensor pickup pad behind its lead
+rpad s pin 100
+cpad pin 0 {pad}
+
+* selected capacitance through M3 and the select TG
+rselect s x {route}
 cselect x 0 {selected}
 .ends integrator_loop
 
@@ -42,25 +58,25 @@ vcm vcm 0 dc {vcm_level}
 xisolated_voltage vdd vcm integrator_loop probe_voltage=1
 xisolated_current vdd vcm integrator_loop probe_current=1
 
-* reset with the bus parasitic on S
-xreset_voltage vdd vcm integrator_loop fixed=0.62p probe_voltage=1
-xreset_current vdd vcm integrator_loop fixed=0.62p probe_current=1
+* reset with the bus on S, the drive pad reached through the plate short
+xreset_voltage vdd vcm integrator_loop fixed=0.65p pad=3p selected=3p route=700 probe_voltage=1
+xreset_current vdd vcm integrator_loop fixed=0.65p pad=3p selected=3p route=700 probe_current=1
 
-* transfer tail, bus and pin on S, selected capacitance through M3 and the select TG
-xtail_0p_voltage vdd vcm integrator_loop fixed=0.87p probe_voltage=1
-xtail_0p_current vdd vcm integrator_loop fixed=0.87p probe_current=1
-xtail_1p_voltage vdd vcm integrator_loop fixed=0.87p selected=1p probe_voltage=1
-xtail_1p_current vdd vcm integrator_loop fixed=0.87p selected=1p probe_current=1
-xtail_2p_voltage vdd vcm integrator_loop fixed=0.87p selected=2p probe_voltage=1
-xtail_2p_current vdd vcm integrator_loop fixed=0.87p selected=2p probe_current=1
-xtail_4p_voltage vdd vcm integrator_loop fixed=0.87p selected=4p probe_voltage=1
-xtail_4p_current vdd vcm integrator_loop fixed=0.87p selected=4p probe_current=1
-xtail_8p_voltage vdd vcm integrator_loop fixed=0.87p selected=8p probe_voltage=1
-xtail_8p_current vdd vcm integrator_loop fixed=0.87p selected=8p probe_current=1
-xtail_16p_voltage vdd vcm integrator_loop fixed=0.87p selected=16p probe_voltage=1
-xtail_16p_current vdd vcm integrator_loop fixed=0.87p selected=16p probe_current=1
-xtail_24p_voltage vdd vcm integrator_loop fixed=0.87p selected=24p probe_voltage=1
-xtail_24p_current vdd vcm integrator_loop fixed=0.87p selected=24p probe_current=1
+* transfer tail, bus and pickup pad on S, selected capacitance through M3 and the select TG
+xtail_0p_voltage vdd vcm integrator_loop fixed=0.65p pad=3p driver=1k probe_voltage=1
+xtail_0p_current vdd vcm integrator_loop fixed=0.65p pad=3p driver=1k probe_current=1
+xtail_1p_voltage vdd vcm integrator_loop fixed=0.65p pad=3p driver=1k selected=1p probe_voltage=1
+xtail_1p_current vdd vcm integrator_loop fixed=0.65p pad=3p driver=1k selected=1p probe_current=1
+xtail_2p_voltage vdd vcm integrator_loop fixed=0.65p pad=3p driver=1k selected=2p probe_voltage=1
+xtail_2p_current vdd vcm integrator_loop fixed=0.65p pad=3p driver=1k selected=2p probe_current=1
+xtail_4p_voltage vdd vcm integrator_loop fixed=0.65p pad=3p driver=1k selected=4p probe_voltage=1
+xtail_4p_current vdd vcm integrator_loop fixed=0.65p pad=3p driver=1k selected=4p probe_current=1
+xtail_8p_voltage vdd vcm integrator_loop fixed=0.65p pad=3p driver=1k selected=8p probe_voltage=1
+xtail_8p_current vdd vcm integrator_loop fixed=0.65p pad=3p driver=1k selected=8p probe_current=1
+xtail_16p_voltage vdd vcm integrator_loop fixed=0.65p pad=3p driver=1k selected=16p probe_voltage=1
+xtail_16p_current vdd vcm integrator_loop fixed=0.65p pad=3p driver=1k selected=16p probe_current=1
+xtail_24p_voltage vdd vcm integrator_loop fixed=0.65p pad=3p driver=1k selected=24p probe_voltage=1
+xtail_24p_current vdd vcm integrator_loop fixed=0.65p pad=3p driver=1k selected=24p probe_current=1
 
 .control
 set num_threads=1

@@ -2,14 +2,15 @@
 
 .subckt cesta_opamp INP INM OUT IBN VDD VSS
 
-* Mirrored devices share one finger width (5 um NMOS, 2.5 um PMOS) and scale by ng, because the
-* kit's models move the current density with finger width (2.5x from 1 to 80 um on a single NMOS finger).
+* Mirrored devices share one finger width (5 um in the NMOS bias and tail, 2.5 um in the PMOS
+* mirrors and the sink) and scale by ng, because the kit's models move the current density with
+* finger width (2.5x from 1 to 80 um on a single NMOS finger).
 
 * bias diode and tail
-* long L so the 3x and 8x copies track the diode across their drain voltages
+* long L so the tail tracks the diode across its drain voltage
 xmbias IBN IBN VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* 30 uA tail, fingers of 5 um like the diode
-xmtail tail IBN VSS VSS sg13_lv_nmos w=30u l=2u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+* 2.5x the diode, 24 uA at tt and 21.6 uA at ss_cold with 0.13 V left across it
+xmtail tail IBN VSS VSS sg13_lv_nmos w=25u l=2u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 
 * input pair
 * L of 1 um sits at the kit's NMOS Vt minimum, wide for weak inversion so V_GS is 0.33 V at ss_cold
@@ -17,20 +18,34 @@ xmin_plus first INP tail VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.
 xmin_minus mirror INM tail VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * mirror load
-* short and narrow to keep the mirror pole well above the loop crossover
-xmmirror_diode mirror mirror VDD VDD sg13_lv_pmos w=5u l=0.5u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
-xmmirror_out first mirror VDD VDD sg13_lv_pmos w=5u l=0.5u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+* four fingers, so one finger is a quarter copy for the replica; short L keeps the mirror pole high
+xmmirror_diode mirror mirror VDD VDD sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
+xmmirror_out first mirror VDD VDD sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 
-* second stage
-* six mirror units at the mirror's L and finger width, so V_SG matches and the systematic offset is small
-xmdrive OUT first VDD VDD sg13_lv_pmos w=30u l=0.5u ng=12 as=6.45p ad=5.7p ps=40.16u pd=34.56u
-* 8x the diode (85 uA at tt), which sets the sink current and the driver's gm
-xmload OUT IBN VSS VSS sg13_lv_nmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+* sink bias replica
+* one mirror finger, 3.2 uA at tt, so the sink's quiescent current follows the tail
+xmreplica nbias mirror VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* one sink finger
+xmsink_diode nbias nbias VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+
+* class-AB output
+* The sink's gate follows the first stage through cboost and rests at the replica's bias through
+* rbias, so the output pulls 0.3 to 0.9 mA on a fast step while it idles at 37 uA (tt).
+* ten mirror fingers, 2.5x the mirror current, which matches the sink's quiescent current
+xmdrive OUT first VDD VDD sg13_lv_pmos w=25u l=0.5u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u
+* ten sink diode fingers, short L to keep its gate, and so the load on the first stage, small
+xmsink OUT ngate VSS VSS sg13_lv_nmos w=25u l=0.5u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u
+* 0.38 pF, several times the sink's gate, so most of the first-stage swing reaches it
+xcboost ngate first cap_cmim w=16u l=16u
+* About 160 kohm, a 70 ns time constant with cboost. At 52 kohm a 0.3 mV tail with a 60 ns time
+* constant followed every C_OFF step.
+xrbias nbias ngate VSS rppd w=0.5u l=30u b=9
 
 * Miller compensation
-* about 6 kohm puts the nulling zero in the left half plane, above the worst loop crossover
-xrnull first zero VSS rppd w=1u l=24u b=0
-* 0.6 pF gives about 70 MHz at ss_cold with 30 uA in the tail, bottom plate on OUT
+* about 5.7 kohm puts the nulling zero where the transfer loads need it; at 6.5 kohm the margin
+* with S isolated falls to 60 deg at ss_cold
+xrnull first zero VSS rppd w=1u l=22u b=0
+* 0.6 pF gives about 67 MHz at ss_cold with 22 uA in the tail, bottom plate on OUT
 xcmiller zero OUT cap_cmim w=20u l=20u
 
 * wire estimates
@@ -39,5 +54,7 @@ cwire_mirror mirror VSS 3f
 cwire_tail tail VSS 3f
 cwire_zero zero VSS 5f
 cwire_bias IBN VSS 5f
+cwire_nbias nbias VSS 3f
+cwire_ngate ngate VSS 5f
 
 .ends cesta_opamp
