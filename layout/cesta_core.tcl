@@ -224,7 +224,7 @@ proc opamp_bias {} {
     set l 2
     group_begin
     set index 0
-    foreach role {tail bias tail tail tail tail bias tail} {
+    foreach role {tail bias tail tail tail bias tail} {
         incr index
         if {$role eq "bias"} {
             mos bias_$index nmos $w $l 1 IB_OPA IB_OPA VSS
@@ -235,30 +235,38 @@ proc opamp_bias {} {
     group_end
 }
 
-# Draw the op-amp PMOS mirror load, interdigitated
+# Draw the op-amp PMOS mirror load, interdigitated, with the replica finger in the middle
 proc opamp_load {} {
     set w 2.5
     set l 0.5
     set index 0
-    foreach role {diode out out diode} {
+    foreach role {diode out diode out replica out diode out diode} {
         incr index
-        if {$role eq "diode"} {
-            mos load_$index pmos $w $l 1 mirror mirror VDD VDD
-        } else {
-            mos load_$index pmos $w $l 1 first mirror VDD VDD
+        switch $role {
+            diode {mos load_$index pmos $w $l 1 mirror mirror VDD VDD}
+            out {mos load_$index pmos $w $l 1 first mirror VDD VDD}
+            replica {mos replica pmos $w $l 1 nbias mirror VDD VDD}
         }
     }
 }
 
-# Draw the op-amp output stage and its nulling resistor
+# Draw the class-AB output stage, its gate coupling bias and the nulling resistor
+# The sink's diode finger sits beside the sink in the orientation of its first finger,
+# because the pair sets the quiescent current. Each rppd segment adds its own contact heads,
+# so the lengths give the schematic's resistance: 24 x 12.51 um for l 30 um with nine bends,
+# and 2 x 10.9 um for l 22 um, still inside the 1% that LVS allows on length.
 proc opamp_output {} {
-    set drive {2.5 0.5 12}
-    set sink {5 2 16}
-    set null {1 12 2}
+    set drive {2.5 0.5 10}
+    set sink {2.5 0.5 10}
+    set sink_diode {2.5 0.5 1}
+    set bias {0.5 12.51 24}
+    set null {1 10.9 2}
     mos drive pmos {*}$drive VINT first VDD VDD
     group_begin
-    mos sink nmos {*}$sink VINT IB_OPA VSS
+    mos sink_diode nmos {*}$sink_diode nbias nbias VSS
+    mos sink nmos {*}$sink VINT ngate VSS
     group_end
+    resistor sink_bias {*}$bias nbias ngate
     resistor null {*}$null first zero
 }
 
@@ -395,6 +403,9 @@ proc sg13g2::cap_cmim_check {parameters} {
 mim c_zero 42 130 $cap_y zero_ota VSS
 rename sg13g2::cap_cmim_check {}
 rename kit_cap_check sg13g2::cap_cmim_check
+
+# Draw the sink's coupling capacitor
+mim c_boost 16 180 $cap_y ngate first
 
 # Run each drop down to its track
 # A TopMetal1 plate lands on a Metal5 pad clear of the bottom plate first.

@@ -81,29 +81,37 @@ procedure with its sizes at the top, so a group can be redrawn alone.
 |---|---|
 | op-amp input pair | eight two-finger units in ABBA ABBA order with a dummy at each end, in a substrate ring |
 | op-amp bias mirror | diode fingers between the tail fingers, in a substrate ring |
-| op-amp PMOS mirror | diode and output fingers in ABBA order, each in its own n-well ring |
+| op-amp PMOS mirror | four diode and four output fingers interleaved, the sink bias replica finger in the middle, each finger in its own n-well ring |
+| op-amp sink | the sink diode finger beside the ten sink fingers, in the orientation of the first one, in a substrate ring |
 | M3 and its replica | the replica fingers on both sides of M3, all in one orientation |
 | C_INT and C_OFF | nine 1 pF units of one 3 x 3 array, C_OFF at the lower right |
 | resistors | straight rppd segments in series, in a substrate ring |
+
+Every rppd segment carries its own contact heads, so the drawn length is set to give the
+schematic's resistance rather than its length. The sink bias resistor (w 0.5 um, l 30 um with nine
+bends, about 158 kohm) is drawn as 24 segments of 12.51 um, and the nulling resistor (l 22 um) as
+two segments of 10.9 um. LVS compares the merged length, which stays within its tolerance.
 
 The netlists of the core, the op-amp and the OTA carry no estimated wire loads any more, because
 the extraction gives them. signoff/cesta_core.toml checks DRC and LVS and runs benches/stab_core.sp
 on the extracted core at tt, ss_cold and ff_hot. The bench breaks the control loop at X between
 the core and the multiplexer, with the 8 pF reference selected, the test capacitor and a 16 pF
-sensor unselected, and 3 pF behind 100 ohm on each sensor pin.
+sensor unselected, and 3 pF behind 100 ohm on each sensor pin. The figures below come from
+`make layout` followed by `signoff run signoff/cesta_core.toml` (SIGNOFF PASS) on the layout drawn
+for the class-AB op-amp.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout decks | no errors |
-| LVS | 39 devices and 12 ports match |
-| area | 287.9 x 141.9 um (40,872 um2) |
-| extracted wiring capacitance | 873 fF in all, 115 fF on S, 120 fF on V_INT |
+| LVS | 43 devices and 12 ports match |
+| area | 319.5 x 143.9 um (46,008 um2) |
+| extracted wiring capacitance | 1,004 fF in all, 115 fF on S, 121 fF on V_INT |
 
 | Corner | Control loop phase margin (deg) | Crossover (MHz) |
 |---|---|---|
-| tt | 61.0 | 3.86 |
-| ss_cold | 62.5 | 4.36 |
-| ff_hot | 57.0 | 3.58 |
+| tt | 60.0 | 3.83 |
+| ss_cold | 61.2 | 4.33 |
+| ff_hot | 56.0 | 3.55 |
 
 The limit is 45 deg. The converter benches in signoff/cesta_cap.toml still simulate the core's
 schematic, as signoff/pending says.
