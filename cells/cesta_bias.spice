@@ -42,9 +42,11 @@ XRC11 C2 C1 VSS rppd w=0.5u l=24u b=0
 XRC12 C1 VSS VSS rppd w=0.5u l=24u b=0
 
 * tap decoupling, NMOS gate capacitors
+* VCMC has none. A comparator kick then recovers through the ladder in about 11 ns, well
+* before the next trip in every phase; a large capacitor held it for a time near the period,
+* and a slow one was still charging from power-up when the offset phase was measured.
 XCD1 VSS VCM VSS VSS sg13_lv_nmos w=20u l=20u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; about 4.5 pF
 XCD2 VSS VCTL VSS VSS sg13_lv_nmos w=20u l=20u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; about 4.5 pF
-XCD3 VSS VCMC VSS VSS sg13_lv_nmos w=60u l=30u ng=3 as=14.4p ad=15.2p ps=81.44u pd=81.52u  ; about 20 pF, so a comparator kick moves VCMC ten times less
 
 * VRST buffer, 5T error amplifier
 XMN2 NTB IREF VSS VSS sg13_lv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; 2 uA tail, low gm keeps the loop slow
@@ -70,7 +72,7 @@ XMN8 VPRE IREF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68
 * wire estimates
 CW1 VCM VSS 20f
 CW2 VCTL VSS 20f
-CW3 VCMC VSS 20f
+CW3 VCMC VSS 50f
 CW4 VRST VSS 40f
 CW5 PREF VSS 20f
 CW6 VPRE VSS 20f

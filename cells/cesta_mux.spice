@@ -39,9 +39,12 @@ XM2 BUS G2 VRST VSS sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68
 XM2DB BUS G2B BUS VSS sg13_lv_nmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XM2DR VRST G2B VRST VSS sg13_lv_nmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* X precharge, half-size dummy on X for its channel charge
+* X and bus precharge, half-size dummies for their channel charge
+* The bus is precharged in every phase too, so S2 closes onto the same level whatever is selected.
 XMPR X PRE VPRE VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; about 1 kohm, 7 ns on the pads
 XMPRD X PREB X VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB BUS PRE VPRE VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPBD BUS PREB BUS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XIPR PREB PRE VDD VSS sg13g2_inv_1
 
 * plate shorts, drive plate to bus
