@@ -11,11 +11,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 all: test
 
 # Read a 12 pF sensor at typical and print the periods and the reading
-convert:
+convert: layout
 	signoff sim $(CONFIG) convert --corner $(CORNER) | grep -E '^convert|period_(offset|reference|sensor)_ns|sensor_pf|row function'
 
 # Run one bench at one corner while designing
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the measurement tests

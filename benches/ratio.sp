@@ -1,5 +1,4 @@
 ratio: 2 pF sensor against the on-chip reference
-.include cells/cesta_core.spice
 .include cells/cesta_top.spice
 .include benches/include/harness.sp
 VDD vdd 0 pwl(0 0 100n {vdd})

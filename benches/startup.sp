@@ -1,5 +1,4 @@
 startup: supply ramp to the end of the fourth period
-.include cells/cesta_core.spice
 .include cells/cesta_top.spice
 .include benches/include/harness.sp
 VDD vdd 0 pwl(0 0 1u {vdd})

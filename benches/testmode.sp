@@ -1,5 +1,4 @@
 testmode: 4 pF test capacitor against the 8 pF reference
-.include cells/cesta_core.spice
 .include cells/cesta_top.spice
 .include benches/include/harness.sp
 VDD vdd 0 pwl(0 0 100n {vdd})

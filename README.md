@@ -105,8 +105,21 @@ sensor unselected, and 3 pF behind 100 ohm on each sensor pin.
 | ss_cold | 62.5 | 4.36 |
 | ff_hot | 57.0 | 3.58 |
 
-The limit is 45 deg. The converter benches in signoff/cesta_cap.toml still simulate the core's
-schematic, as signoff/pending says.
+The limit is 45 deg.
+
+signoff/cesta_cap.toml gives cesta_core its layout key, so every converter bench simulates the
+extracted core and the decks include only cesta_top. The op-amp and the OTA stay listed for
+stab_int and stab_ctl, which instantiate them on their own. The convert bench was run once at tt
+on each netlist, two runs at a time on a shared 8-core machine, so the times are a rough guide.
+
+| Figure | Schematic core | Extracted core |
+|---|---|---|
+| offset period (ns) | 295.56 | 296.55 |
+| reference period (ns) | 503.45 | 504.49 |
+| sensor period (ns) | 606.49 | 607.56 |
+| 12 pF sensor reading (pF) | 11.996 | 11.997 |
+| wall time for 14.4 us (s) | 562 | 697 |
+| wall time per simulated us (s) | 39.0 | 48.4 |
 
 ## Using it
 
@@ -114,6 +127,9 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice, Tcl, make and `signoff`, t
 sign-off tool, which runs the benches at every corner and holds each figure to the
 specification. Only a run whose last line is SIGNOFF PASS is signed off. Until then the run ends
 SIGNOFF OPEN and the items still open are in signoff/pending, which `make test` prints.
+
+The converter benches simulate the extracted core, so `make convert`, `make sim` and `make test`
+draw it first.
 
 Read a 12 pF sensor at typical, with the three periods and the reading printed:
 
