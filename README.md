@@ -121,6 +121,10 @@ on each netlist, two runs at a time on a shared 8-core machine, so the times are
 | wall time for 14.4 us (s) | 562 | 697 |
 | wall time per simulated us (s) | 39.0 | 48.4 |
 
+signoff/cesta_core.toml also plants a layout fault (tests/faults/opamp_pair_gates_swapped.patch),
+which draws the op-amp input pair with its gates swapped. The faulty layout passes DRC and
+fails LVS.
+
 ## Using it
 
 You need the IHP SG13G2 kit under $PDK_ROOT, ngspice, Tcl, make and `signoff`, the project's
