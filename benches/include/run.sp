@@ -5,9 +5,12 @@ set wr_vecnames
 
 * run the phases
 save v(osc) v(sel_sns) v(sel_ref) v(sel_tst) v(xdut.cmp) v(xdut.s3) v(xdut.x) v(xdut.vint) v(xdut.vcmc) v(xdut.vrst) v(xdut.vcm) v(xdut.s) v(xdut.coff) v(sns_a) v(sns_b) v(xdut.ref_a) v(xdut.tst_a) i(vdd) i(vmrb) i(vmtb)
-* Start from zero with uic, because the oscillator has no operating point. The 0.25 ns
-* step limit keeps the comparator's regeneration from stalling the kit models.
-tran 0.1n $tstop 0 0.25n uic
+* Start from zero with uic, because the oscillator has no operating point. A 0.5 ns step
+* limit keeps the figures within their resolution of those at 0.25 ns with about a third
+* fewer points. Every limit from 0.25 to 1 ns still stalled with "timestep too small" in some
+* run at ff_hot, each time as the comparator output switched. Leaving the limit out does not
+* lift it, because ngspice then steps no further than TSTEP.
+tran 0.1n $tstop 0 0.5n uic
 
 * measure the on-chip capacitors
 meas tran reference_current avg i(vmrb) from=0.2u to=0.8u
