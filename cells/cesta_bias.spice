@@ -20,11 +20,11 @@ XRL3 L10 L9 VSS rppd w=1u l=24u b=0
 XRL4 L9 L8 VSS rppd w=1u l=24u b=0
 XRL5 L8 VCTL VSS rppd w=1u l=24u b=0
 XRL6 VCTL L6 VSS rppd w=1u l=24u b=0 ; VCTL at 7/12 of VDD
-* VRST's reference sits about 5.5 mV above VCM, the summing node's lag at the trip, so the bus
+* VRST's reference sits about 6 mV above VCM, the summing node's lag at the trip, so the bus
 * does not move between S3 closing and the trip. An unselected sensor, floating on its drive pad,
 * then takes no charge in the offset and reference phases.
-XRL7A L6 VRREF VSS rppd w=1u l=22.85u b=0
-XRL7B VRREF VCM VSS rppd w=1u l=1.15u b=0  ; about 330 ohm at 15 uA
+XRL7A L6 VRREF VSS rppd w=1u l=22.65u b=0
+XRL7B VRREF VCM VSS rppd w=1u l=1.35u b=0  ; about 390 ohm at 15 uA
 XRL8 VCM L4 VSS rppd w=1u l=24u b=0 ; VCM at 5/12 of VDD
 XRL9 L4 L3 VSS rppd w=1u l=24u b=0
 XRL10 L3 L2 VSS rppd w=1u l=24u b=0
@@ -54,10 +54,14 @@ XCD2 VSS VCTL VSS VSS sg13_lv_nmos w=20u l=20u as=6.8p ad=6.8p ps=40.68u pd=40.6
 
 * VRST buffer, 5T error amplifier
 XMN2 NTB IREF VSS VSS sg13_lv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; 2 uA tail, low gm keeps the loop slow
-XMN3 NA VRREF NTB VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; long L for low Vt at 0.45 V
-XMN4 NG VRST NTB VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; feedback side
-XMP5 NA NA VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror load
-XMP6 NG NA VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN3 N3 VRREF NTB VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; long L for low Vt at 0.45 V
+XMN4 N4 VRST NTB VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; feedback side
+* The cascodes hold both input drains at one level. Without them the 0.2 V difference between
+* the mirror's diode and output sides moved VRST by -5.6 mV at ss_cold and +8 mV at ff_hot.
+XMN3C NA L8 N3 VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate on the 8/12 tap
+XMN4C NG L8 N4 VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP5 NA NA VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; mirror load, long L for its output resistance
+XMP6 NG NA VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCC VSS NG VSS VSS sg13_lv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 1.1 pF on the follower gate, start-up within 0.7 us
 
 * VRST follower and its sink

@@ -56,16 +56,18 @@ xmnb OUTB OUT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 xmpb OUTB OUT VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire estimate
-cwa A VSS 2f
-cwb B VSS 2f
-cwc C VSS 1f
-cwd D VSS 1f
+* The regenerating nodes carry at least 4 fF. With 1 to 2 fF the kit's models stopped the
+* converter run with "timestep too small" at a rising edge at ff_hot.
+cwa A VSS 5f
+cwb B VSS 5f
+cwc C VSS 4f
+cwd D VSS 4f
 cwbn BN VSS 1f
 cwibn IBN VSS 2f
 cws1 S1 VSS 3f
 cws2 S2 VSS 3f
-cwo OUT VSS 2f
-cwob OUTB VSS 1f
+cwo OUT VSS 5f
+cwob OUTB VSS 4f
 * wire and MIM bottom plate estimate
 cwt TAIL VSS 15f
 

@@ -105,9 +105,9 @@ circuit.
      - Sensor pins loaded with 0.25 pF hide the VRST droop that a real pad and lead (about 3 pF a
        pin) cause in the sensor phase only, several percent at 2 pF.
      - serious
-     - Not fixed yet. The benches still load each pin with 0.25 pF and 20 ohm, and X is not
-       precharged before the shorts close.
-     - Listed in signoff/pending as ``pin_load``.
+     - Every converter bench loads each pin with 3 pF and 100 ohm of lead. X and the bus are
+       precharged from a twin of the VRST follower before S2 closes (see DR19).
+     - The harness pin loads. ``vrst_at_closing_mv_<phase>`` in every converter bench.
    * - DR11
      - stab_int checked only the reset configuration, while the transfer tail with a small sensor
        has less margin.
@@ -120,3 +120,79 @@ circuit.
      - At the end of transfer S3 opens first and M3 is blocked one delay later (REL is P delayed
        by d and by 3d, S3 is P and P delayed by d).
      - The phase logic's edge order, and ratio_2p at every corner.
+
+Review of the first circuit
+---------------------------
+
+The first circuit (C_INT 4 pF) was split per phase into the charge and time terms that set its
+period. These cases came out of that split and changed the plan to C_INT 8 pF and C_OFF 1 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the circuit
+     - Covered by
+   * - DR13
+     - With C_INT 4 pF and 16 pF selected, S settles with about 12 ns against a 47 ns ramp. The
+       lag at S3 opening and the V_INT slope at the trip differ between phases, so lambda read
+       +0.58% and ratio_16p -0.59% at tt.
+     - serious
+     - C_INT 8 pF and C_OFF 1 pF, and a class-AB op-amp with 67 MHz or more of GBW at ss_cold.
+     - ``lag_at_opening_mv_<phase>``, ``slope_at_trip_mv_ns_<phase>``,
+       ``s3_closed_ns_<phase>`` and ``s3_open_ns_<phase>`` in every converter bench. lambda on
+       the extracted core at every corner.
+   * - DR14
+     - VCMC (36 kohm, 2.3 pF) recovers from each comparator kick with a time constant near the
+       period, so it sits 0.9 mV lower at the trip in the long phases (+0.32% of ratio_2p).
+     - serious
+     - VCMC has no decoupling. A kick recovers through the ladder in about 11 ns, long before the
+       next trip. A 20 pF capacitor was tried first, and it was still charging from power-up
+       when the offset phase was measured (4.4 mV low).
+     - ``vcmc_at_trip_mv_<phase>`` in every converter bench.
+   * - DR15
+     - A real pad and lead (3 pF, up to 1 kohm) slow the plate shorts, and a 16 pF sensor behind
+       1 kohm per lead read -8.6%.
+     - serious
+     - Every bench loads each pin with 3 pF and 100 ohm. The lead resistance that keeps
+       ratio_16p within 1% is taken from a sweep.
+     - The harness pin loads, and ``make leads`` (fullscale at tt and ss_cold with 100, 250, 500
+       and 1000 ohm).
+   * - DR16
+     - The first cut drew 0.349 mW of 0.36 at tt, 85 uA of it in the op-amp's class-A output,
+       which also could not sink a fast C_OFF step.
+     - major
+     - Class-AB output (a sink gate driven from the first stage through 0.38 pF and biased from
+       a replica), 65 uA in the op-amp at tt instead of 116 uA.
+     - fullscale ``power_mw`` at tt.
+   * - DR17
+     - Runs stopped with "timestep too small" in the kit models, held off by a global 0.25 ns
+       step limit at about 40 s per simulated microsecond.
+     - major
+     - Still held off by the step limit; a run with a 0.5 ns limit stopped at node sns_a.
+     - Every converter deck at every corner in CI.
+   * - DR18
+     - C_OFF driven through 18 kohm is still moving when the shortest (offset) transfer trips.
+     - serious
+     - The edge into transfer goes through about 6 kohm and an NMOS, settling in about 11 time
+       constants of the offset transfer. The edge into reset stays on 18 kohm, which the
+       op-amp sinks. A 4 ns edge kicked V_INT back across its threshold.
+     - ``coff_at_trip_mv_<phase>`` in every converter bench.
+   * - DR19
+     - The drive pad (3 pF) is recharged from VRST in the sensor phase only, so VRST sits 6 mV
+       higher at S3 closing than in the offset phase.
+     - serious
+     - In each reset the shorts close first, and X and the bus are precharged from a twin of the
+       VRST follower for about 80 ns while S2 is open; S2 then closes for the rest of the reset.
+     - ``vrst_at_closing_mv_<phase>`` in every converter bench.
+   * - DR20
+     - C_INT 8 pF lowers the control-loop crossover, M3 must carry I_REF (1 + C_pad / C_X) with
+       pads, and the integrator margin fell to 57 degrees at ff_hot.
+     - major
+     - The control loop was re-checked with the new loads; the class-AB op-amp was compensated
+       for every transfer-tail load.
+     - stab_ctl, stab_core and stab_int at every corner and in ``make crossings``;
+       ``hold_margin_mv_<phase>`` and ``x_at_trip_mv_<phase>`` in ratio.

@@ -80,20 +80,36 @@ schematic unless an entry says otherwise.
   fault counted as not caught. The fault now swaps the PMOS gate instead, which leaves the
   periods measurable and reads 10.709 pF at tt (signoff sim on a patched clone).
 
+## Linearity and ratio
+
+Each attempt below names what it changed and what it measured. Figures are from the schematic
+at tt unless an entry names another view or corner.
+
+- First attempt (C_INT 4 pF, C_OFF 0.5 pF, 0.25 pF pin loads). lambda read 0.58% at tt, 0.59%
+  at ss_cold and 0.53% at ff_hot in the clean-clone sign-off of that version. The note then
+  blamed VRST, which was wrong. Each capacitor starts its transfer with its plates shorted
+  (0.07 to 0.44 mV across it), so VRST reaches S only through about 0.5 pF of bus parasitic,
+  about -0.003% of lambda. A per-phase split of that lambda run put the error in four terms that
+  add up to it: the summing-node lag at S3 opening (+0.20%, weighted once through the selected
+  capacitor and about three times through C_INT in the reset time), the V_INT slope at the trip
+  while S was still settling (+0.17%), VCMC recovering from the comparator kicks for a
+  different time in each phase (+0.12%), and X at the trip (+0.03%). The same terms gave most
+  of ratio_2p (+0.68 to +0.97%) and ratio_16p (-0.52 to -0.68%).
+- Second attempt, at the causes. C_INT went to 8 pF and C_OFF to 1 pF, the op-amp got a
+  class-AB output with 67 MHz or more of GBW, the C_OFF edge into transfer a second pull-down,
+  VCMC lost its decoupling, and X and the bus are precharged from a twin of the VRST follower.
+  With 3 pF and 100 ohm on each pin, convert at tt (12 pF) printed a lag of 5.77, 5.71 and
+  5.75 mV and a slope of -2.396, -2.386 and -2.385 mV/ns in the offset, reference and sensor
+  phases, and V(COFF) of 0.08 mV at every trip. ratio_2p then read -0.63% and ratio_16p -0.22%.
+- The ratio split of that run put the whole error in the S3-closed time (the S3-open times
+  agreed within 0.04 ns), and a run with 0.25 pF pads read -0.26%, so the pads carried -0.37%.
+  The cause was the sensor itself in the offset and reference phases: its drive plate floats
+  on the 3 pF pad, so the sensor hangs on the bus as C_X in series with the pad (1.2 pF at
+  2 pF), and the bus moves between S3 closing (VRST) and the trip (V_CM plus the 6 mV lag). That
+  charge, about 7 fC, lands in the offset phase but not in the sensor phase, where the plate is
+  driven. VRST's reference was raised by about the lag (a 330 ohm tap in the V_CM ladder), so
+  the bus no longer moves. At 6.6 mV ratio_2p read +0.12% and ratio_16p -0.03%; the tap was then
+  trimmed to 5.5 mV.
+
 ## Open misses
 
-- lambda read 0.53% (ff_hot), 0.58% (tt) and 0.59% (ss_cold) on the schematic in the sign-off
-  run of the clean clone, against the specification's 0.5%. VRST at S3 closing was 2.6 mV below
-  V_CM in the joined phase and 0.5 to 0.9 mV below it in the single-capacitor phases at tt. The
-  drive plates start each transfer from VRST, so that difference alone is worth about 0.35% of
-  lambda. The follower recharges the selected drive-side parasitics (about 0.6 pF when two
-  capacitors are joined) from its 40 pF in each reset and recovers with a time constant of about
-  150 ns, longer than the reset. A precharge of X before the shorts close, or a faster VRST
-  buffer within the power budget (0.349 mW of 0.36 mW at tt), is the next attempt. This is the
-  first recorded attempt.
-
-- ratio_2p read +1.07% at ss_cold (ratio, schematic) with 5 fF comparator loads and +0.97% with
-  10 fF, so it is met with almost no margin. VRST at S3 closing differed by about 1 mV between the
-  reference and the sensor phase, worth about 0.2%. The rest is thought to be drive-side channel
-  charge of the plate shorts landing on the floating plates of unselected capacitors, which
-  differ from phase to phase, but this was not separated by simulation yet.
