@@ -42,6 +42,21 @@ schematic unless an entry says otherwise.
   ratio bench at tt still stopped at 4.6 us, again as the comparator fell, and completed with
   10 fF on those nodes and on the tail.
 
+- With C_INT 8 pF and C_OFF 1 pF, a direct 4 ns pull-down on the C_OFF edge into transfer
+  dropped S by 100 mV and V_INT to 0.47 V, across the threshold that the comparator had just
+  left, so it toggled four times a period (convert at tt). A 6 kohm pull-down (about 7 ns)
+  brought it back to two edges with V(COFF) at 0.08 mV at every trip.
+- A 20 pF capacitor on VCMC cut the kicks, but its 0.7 us time constant left VCMC 4.4 mV low in
+  the offset phase, which starts at power-up (convert at tt). VCMC now has no capacitor, and its
+  level at the trip agrees within 30 uV between phases (ratio at tt).
+- The VRST error amplifier's input pair had 0.2 V between its drains (mirror diode against
+  follower gate), and its output conductance moved VRST by -5.6 mV at ss_cold and +8 mV at
+  ff_hot (operating point of cesta_bias). Cascodes on the 8/12 tap hold both drains at one level,
+  which leaves -0.4 to -0.8 mV.
+- The comparator retuned to 1.4 to 1.8 ns had 1 to 2 fF on its regenerating nodes, and the
+  converter runs stopped with "timestep too small" again, each time while the comparator output
+  switched. 4 to 5 fF there gives 1.9 to 2.3 ns (comp bench).
+
 ## Benches
 
 - The converter has no DC operating point (the integrator has no DC feedback and the comparator
