@@ -148,6 +148,30 @@ check average_known {
     expect_near [wave::average {0 1 2 3 4} {0 2 2 2 0} 0 4] 1.5 1e-9
 }
 
+puts "post: run records"
+source [file join $root benches post record.tcl]
+check record_reads_figures_and_stops {
+    set good [file join $work record good]
+    set stopped [file join $work record stopped]
+    file mkdir $good $stopped
+    set handle [open [file join $good post.log] w]
+    puts $handle "error_16p_pct = -0.25\nperiod_us = 0.7"
+    close $handle
+    set handle [open [file join $stopped run.log] w]
+    puts $handle "doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 6e-22: trouble with node \"x\""
+    close $handle
+    set table [record::table {error_16p_pct period_us} [list $good $stopped [file join $work record absent]]]
+    if {![string match "*| good | -0.25 | 0.7 |  |*" $table]} {
+        error "figures not recorded: $table"
+    }
+    if {![string match "*| stopped | no value | no value | Timestep too small; time = 1e-06*" $table]} {
+        error "stopped run not recorded: $table"
+    }
+    if {![string match "*| absent | no value | no value | no run folder |*" $table]} {
+        error "missing run not recorded: $table"
+    }
+}
+
 puts "post: bad inputs"
 check too_few_periods_fail {
     set table [wave::read_table [file join $work short.txt]]

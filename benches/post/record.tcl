@@ -34,7 +34,7 @@ proc record::failure {folder} {
         set handle [open $path r]
         set text [read $handle]
         close $handle
-        foreach pattern {{Timestep too small[^\n]*} {periods: [^\n]*} {[Ee]rror[^\n]*}} {
+        foreach pattern {{Timestep too small[^\n]*} {(?n)^periods: .*$} {(?n)^\s*Error:.*$} {(?n)^ERROR.*$}} {
             if {[regexp $pattern $text reason]} {
                 return [string trim $reason]
             }
@@ -80,7 +80,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         exit 1
     }
     set handle [open $output a]
-    puts $handle [table [split $names ,] $folders]
+    puts $handle [record::table [split $names ,] $folders]
     puts $handle ""
     close $handle
     puts "record: [llength $folders] runs written to $output"

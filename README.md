@@ -4,7 +4,7 @@ cesta-cap is a capacitance-to-period converter for a wearable health patch in IH
 a floating capacitive sensor of 1 to 16 pF as the period of a relaxation oscillator, on sg13_lv
 devices from 1.08 to 1.32 V and -20 to 85 C. A charge-transfer control loop draws the sensor's
 drive plate to ground at exactly the reference current, so a 16 pF sensor never dumps its charge
-onto the 4 pF integrator. The host reads the offset, the on-chip 8 pF reference and the sensor in
+onto the 8 pF integrator. The host reads the offset, the on-chip 8 pF reference and the sensor in
 turn and forms the three-signal ratio M = (T_X - T_OFF) / (T_REF - T_OFF), which is C_X / C_REF.
 A test mode reads the on-chip 4 pF test capacitor, whose ratio must be 0.5.
 
@@ -12,23 +12,28 @@ A test mode reads the on-chip 4 pF test capacitor, whose ratio must be 0.5.
             SEL_SNS SEL_REF SEL_TST
                  |      |      |
    SNS_A o--+--[select TGs]--+-- X --[M3]--+-- VSS         cesta_mux, cesta_ota
-            |   REF_A TST_A  |             |
-         [C_X] [C_REF][C_TEST] [plate shorts]   gate <-- control OTA <-- V_INT, V_CTL
-            |      |      |     |
-   SNS_B o--+------+------+-----+-- bus --[S3]-- S --+--[C_INT]--+-- V_INT --> comparator --> phase logic --> OSC
-                                    |               |   op-amp   |            cesta_comp      cesta_phase
-                                  [S2]-- VRST     I_REF in (T)  C_OFF
-                                                  I_SNK out (R)
-   IREF o-- cesta_bias: mirrors, V_CM and V_CTL ladder, VRST buffer
+            |   REF_A TST_A  |   |         |
+         [C_X] [C_REF][C_TEST]  [PRE]-- VPRE   gate <-- control OTA <-- V_INT, V_CTL
+            |      |      |      [plate shorts]
+   SNS_B o--+------+------+-----+-- bus --[S3]-- S --+--[C_INT 8p]--+-- V_INT --> comparator --> phase logic --> OSC
+                                |  |                 |   op-amp     |            cesta_comp      cesta_phase
+                              [S2][PRE]          I_REF in (T)    C_OFF 1p
+                               |    |            I_SNK out (R)
+                             VRST  VPRE
+   IREF o-- cesta_bias: mirrors, V_CM and V_CTL ladder, VRST buffer and its twin VPRE
 ```
 
 Each period has a transfer phase and a reset phase. In transfer the bus sits on the summing
 node S, 20 uA flow into S, and the control OTA throttles M3 so that V_INT holds at V_CTL while
 the selected drive plates fall from VRST to ground. V_INT then ramps down to the comparator's low
-threshold. In reset every capacitor is shorted plate to plate, the bus returns to VRST, 10 uA
-flow out of S and V_INT ramps up to the high threshold. C_OFF is stepped at each comparator edge
-to move V_INT away from the threshold it has just crossed. The slope of the period is about
-26 ns/pF (convert at tt, schematic).
+threshold. In reset every capacitor is shorted plate to plate and 10 uA flow out of S, so V_INT
+ramps up to the high threshold. For the first 80 ns of each reset X and the bus are precharged
+from VPRE, a twin of the VRST follower, so the drive pads never draw their charge from VRST; the
+bus then returns to VRST. VRST sits about 6 mV above V_CM, the summing node's lag at the trip, so
+the bus does not move between S3 closing and the trip and an unselected sensor takes no charge
+through its drive pad. C_OFF is stepped at each comparator edge to move V_INT away from the
+threshold it has just crossed. The slope of the period is about 26 ns/pF (convert at tt on the
+extracted core).
 
 ## Ports
 
