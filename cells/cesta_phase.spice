@@ -3,7 +3,27 @@
 .subckt cesta_phase CMP S3 S3B RST RSTB S2 PRE REL RELB COFF OSC VDD VSS
 
 * comparator latch, opaque while blanked
-xlatch P CMP EN VDD VSS sg13g2_dlhq_1
+* Transparent while EN is high. Built here rather than from the kit's latch, whose clocked
+* feedback stack leaves two nodes of about 0.3 fF floating while it is transparent; a Newton step
+* put one at 1e7 V as the comparator switched and the run stopped on a NaN. Every node here is
+* driven by an inverter or a closed gate and carries a wire estimate.
+* input inverter, the size of the kit latch's, so the comparator sees the same load
+xmdin DB CMP VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
+xmdip DB CMP VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.286p ad=0.286p ps=2.36u pd=2.36u
+* enable inverter
+xmenn ENB EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
+xmenp ENB EN VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.218p ad=0.218p ps=1.96u pd=1.96u
+* pass gate, DB onto QI while transparent
+xmpgn DB EN QI VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
+xmpgp DB ENB QI VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* output inverter
+xmqn P QI VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
+xmqp P QI VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
+* keeper, P back onto QI through a gate that closes while opaque; small, so it never fights
+xmkn KQ P VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
+xmkp KQ P VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
+xmfgn KQ ENB QI VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
+xmfgp KQ EN QI VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
 xpbuf PB P VDD VSS sg13g2_buf_2
 
 * blanking delay
@@ -78,7 +98,11 @@ xmcoff COFFF COFFO VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xosc OSC PB VDD VSS sg13g2_buf_1
 
 * wire estimate
-cwp P VSS 1f
+cwp P VSS 2f
+cwdb DB VSS 1f
+cwenb ENB VSS 1f
+cwqi QI VSS 1f
+cwkq KQ VSS 1f
 cwpb PB VSS 3f
 cwen EN VSS 1f
 cwp1 P1 VSS 3f

@@ -172,7 +172,9 @@ period. These cases came out of that split and changed the plan to C_INT 8 pF an
      - Runs stopped with "timestep too small" in the kit models, held off by a global 0.25 ns
        step limit at about 40 s per simulated microsecond.
      - major
-     - Still held off by the step limit; a run with a 0.5 ns limit stopped at node sns_a.
+     - The stop was a diverging Newton step at a floating node of the kit's latch while the
+       comparator switched, which the transistor model turned into a NaN. The phase logic has
+       its own latch with every node driven. The 0.5 ns step limit is kept for speed.
      - Every converter deck at every corner in CI.
    * - DR18
      - C_OFF driven through 18 kohm is still moving when the shortest (offset) transfer trips.

@@ -138,9 +138,38 @@ signoff/cesta_core.toml also plants a layout fault (tests/faults/opamp_pair_gate
 which draws the op-amp input pair with its gates swapped. The faulty layout passes DRC and
 fails LVS.
 
+## Sensor leads
+
+Each sensor pin is loaded in every bench with 3 pF to ground (pad, ESD, bond) and 100 ohm of lead.
+`make leads` runs fullscale at tt and ss_cold with 100, 250, 500 and 1000 ohm a lead and writes
+doc/leads.md. With the schematic and the extracted core (commit 9706a21), ratio_16p read -0.04,
+-0.12, -0.33 and -1.32% at ss_cold and -0.47% at tt with 500 ohm, so the largest lead
+resistance per pin at which ratio_16p stays within 1% is 500 ohm. Three of the four tt runs
+stopped with "timestep too small" and gave no value (see Simulator stops).
+
+## Crossings
+
+`make crossings` runs the shortest bench of each block (convert, startup, stab_int, stab_ctl and
+the comparator's comp) once at ss_cold with 1.32 V, ff_hot with 1.08 V, ss_cold with fast
+resistors and capacitors and ff_hot with slow ones, and writes doc/crossings.md. In that run
+(commit 9706a21, schematic with the extracted core) the integrator margin stayed at 60.9 deg or
+more, the control-loop margin at 59.1 deg or more, the comparator delay at 2.7 ns or less and its
+hysteresis between 53 and 71 mV, and start-up took at most 2.5 us. The control-loop crossover
+fell to 3.1 MHz with slow resistors and capacitors at ff_hot. Three of the four convert runs and
+the start-up run with fast passives at ss_cold stopped with "timestep too small".
+
+## Simulator stops
+
+Earlier versions stopped in about a third of the whole-circuit runs with "timestep too small" as
+the comparator switched. The cause was a Newton step that diverged at a floating node inside the
+kit's latch in the phase logic; the phase logic now has its own latch (doc/design_notes.md,
+Simulator stops). The lead sweep and crossings records above were made before that change, at
+commit 9706a21, and list the runs that stopped.
+
 ## Using it
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice, Tcl, make and `signoff`, the project's
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice, Tcl, make, Magic, KLayout and its Python
+module ($PYTHON_EXE), netgen and `signoff`, the project's
 sign-off tool, which runs the benches at every corner and holds each figure to the
 specification. Only a run whose last line is SIGNOFF PASS is signed off. Until then the run ends
 SIGNOFF OPEN and the items still open are in signoff/pending, which `make test` prints.
@@ -157,6 +186,8 @@ Run the measurement tests and the whole sign-off, then print the open items:
     make test
 
 `make sim BENCH=lambda CORNER=ss_cold` runs one bench at one corner while you design.
+`make rules` measures LU.b and the wide-metal spacing on the drawn core with the project's own
+checker (layout/rules), and `make rules-test` runs its tests; `make test` runs both.
 
 Draw the core into build/layout/cesta_core.gds and check it on its own:
 
@@ -171,8 +202,8 @@ redraws doc/cesta_core_layout.png from the GDS.
 | path | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
-| layout/ | the Magic script that draws cesta_core, the GDS patch for the rppd and the picture script |
-| benches/ | the ngspice decks, their shared harness and the period measurement (Tcl) |
+| layout/ | the Magic script that draws cesta_core, the GDS patch for the rppd, the picture script and the LU.b and wide-metal checker |
+| benches/ | the ngspice decks, their shared harness, the period measurement and run records (Tcl), the crossings corners |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | tests of the measurement scripts, their inputs and the planted faults |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes, the lead sweep and crossings records, the layout picture |

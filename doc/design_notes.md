@@ -126,5 +126,21 @@ at tt unless an entry names another view or corner.
   the bus no longer moves. At 6.6 mV ratio_2p read +0.12% and ratio_16p -0.03%; the tap was then
   trimmed to 5.5 mV.
 
-## Open misses
+## Simulator stops
 
+- Whole-circuit runs stopped with "timestep too small" while the comparator output switched, in
+  about a third of the runs at every corner, whatever the step limit (0.25 to 1 ns), integration
+  method, solver, reltol, vntol, abstol, gmin, rshunt, itl4 or chgtol. ngspice reported a NaN on
+  every retry down to a step of 6e-22 s, so the node that it named (iref_pin, sns_a, xph.p and
+  others) was a bystander, and any change moved the stop, so a run that got through proved
+  nothing. The kit's transistor model was compiled again from its Verilog-A with a check that
+  prints any device whose outputs are not finite. In two runs that stopped with it, the first
+  device to print was in the kit's latch (sg13g2_dlhq_1) that holds the comparator decision, with
+  its drain at 1.2e7 V and 5.5e7 V in a Newton step: a diverging step at a node of about 0.3 fF
+  that the latch's clocked feedback stack leaves floating while it is transparent, which the
+  model's junction current then turned into a NaN. The phase logic now has its own latch, in
+  which every node is driven by an inverter or a closed pass gate and carries a wire estimate.
+  The eight runs that had stopped before (convert and startup at tt, fullscale at tt with 100,
+  250 and 1000 ohm leads, ratio at ss_cold, convert and startup at ss_cold with fast passives)
+  all completed with it. The kit's own cells remain in the rest of the phase logic and the
+  multiplexer drivers, so a stop elsewhere is not ruled out.
