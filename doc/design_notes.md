@@ -21,6 +21,13 @@ schematic unless an entry says otherwise.
   150 uA through C_INT, so V_INT first follows S upward for 6 to 7 ns before it slews down. The
   C_OFF edge is therefore slowed and the comparator blanking covers it (see the phase logic).
 
+- The class-A output could sink only its 85 uA and drew most of the power. The class-AB output
+  drives the sink's gate from the first stage through 0.38 pF and rests it on a replica bias
+  through about 160 kohm, so it idles at 37 uA (tt) and pulls 0.3 to 0.9 mA on a step. With
+  52 kohm there, a 0.3 mV tail with a 60 ns time constant followed every C_OFF step. The nulling
+  resistor went to about 5.7 kohm: at 6.5 kohm the margin with S isolated fell to 60 degrees at
+  ss_cold, and at 4.9 kohm the 1 pF transfer tail fell to 61 degrees at ff_hot (stab_int).
+
 ## Bias and VRST
 
 - The VRST error amplifier first had 4.5 pF on the follower gate. With a 2 uA tail it slewed at
