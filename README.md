@@ -47,30 +47,35 @@ extracted core).
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads, no layout yet). It is the sign-off table of `make test` run in a clean clone of commit be89647 on
-2026-12-23, every row at tt, ss_cold and ff_hot (test_m_mismatch over four fixed-seed samples a
-corner). Worst is the figure at the corner named under Where. The model, sequencer and flow rows
-are not measured yet and are listed in signoff/pending, as is lambda, which misses.
+Every figure below is from the sign-off run of `.ci/run` in a clean clone of commit 1c821e7 on
+2026-12-24 (signoff/cesta_cap.toml), every row at tt, ss_cold and ff_hot, test_m_mismatch over
+four fixed-seed samples a corner. The converter benches simulate the drawn and extracted
+cesta_core with the other blocks on their schematics (transistors with junction areas and
+estimated wire loads), which signoff reports as "on the schematic". Worst is the figure at the
+corner named under Where. The model, sequencer and flow rows are not built yet, and two runs
+stopped with "timestep too small" (startup at ss_cold and one test-mode sample at tt); all of
+these are listed in signoff/pending.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| 12 pF sensor read by the three-signal method against the on-chip reference, whole circuit on transistors | at least 11.76, at most 12.24 | 11.959 | pF | tt | 11.959 | 11.959 | met on the schematic |
-| the same reading at every corner | at least 11.76, at most 12.24 | 11.95 | pF | ff_hot | 11.95 | 11.967 | met on the schematic |
-| from the supply ramp to the end of the fourth oscillator period | at most 5 | 1.6347 | us | ss_cold | 1.1132 | 1.6347 | met on the schematic |
-| integrator output from its reference with C_X of 16 pF | at most 0.35 | 0.31415 | V | ff_hot | 0.21837 | 0.31415 | met on the schematic |
-| full-scale period, C_X of 16 pF, mean of four periods | at most 2.5 | 0.62342 | us | ss_cold | 0.57497 | 0.62342 | met on the schematic |
-| full-scale period, stretch | at most 1.5 | 0.62342 | us | ss_cold | 0.57497 | 0.62342 | met on the schematic (stretch) |
-| analog power at the full-scale rate | at most 0.36 | 0.34912 | mW | tt | 0.34912 | 0.34912 | met on the schematic |
-| four-measurement nonlinearity: two 8 pF capacitors, their sum and the offset | at least -0.5, at most 0.5 | 0.5892 | % | ss_cold | 0.53303 | 0.5892 | missed on the schematic |
-| four-measurement nonlinearity, stretch | at least -0.15, at most 0.15 | 0.5892 | % | ss_cold | 0.53303 | 0.5892 | missed on the schematic (stretch) |
-| ratio error of reading at C_X of 2 pF, against the on-chip reference at that corner | at least -1, at most 1 | 0.9655 | % | ss_cold | 0.6776 | 0.9655 | met on the schematic |
-| ratio error of reading at C_X of 8 pF, against the on-chip reference at that corner | at least -1, at most 1 | -0.0798 | % | ff_hot | -0.0798 | 0.0257 | met on the schematic |
-| ratio error of reading at C_X of 16 pF, against the on-chip reference at that corner | at least -1, at most 1 | -0.676 | % | ff_hot | -0.676 | -0.5219 | met on the schematic |
-| three-signal ratio of the 4 pF test capacitor to the 8 pF reference | at least 0.49, at most 0.51 | 0.50265 |  | ss_cold | 0.50221 | 0.50265 | met on the schematic |
-| the same ratio over fixed-seed mismatch at every corner | at least 0.49, at most 0.51 | 0.50293 |  | ss_cold sample 4 | 0.50188 | 0.50293 | met on the schematic |
-| integrator op-amp phase margin in its worst feedback configuration | at least 55 | 71.415 | deg | ff_hot | 71.415 | 75.825 | met on the schematic |
-| charge-transfer control loop phase margin | at least 45 | 61.593 | deg | ff_hot | 61.593 | 63.999 | met on the schematic |
+| Row | Limit | tt | ss_cold | ff_hot | Unit | Status |
+|---|---|---|---|---|---|---|
+| 12 pF sensor read against the on-chip reference (function_tt, function) | 11.76 to 12.24 | 11.998 | 11.997 | 11.995 | pF | met |
+| start-up to the end of the fourth period | at most 5 | 1.008 | no value | 1.846 | us | pending, ss_cold run stopped |
+| integrator output from its reference, 16 pF | at most 0.35 | 0.238 | 0.208 | 0.280 | V | met |
+| full-scale period, 16 pF | at most 2.5 (stretch 1.5) | 0.720 | 0.773 | 0.689 | us | met, stretch met |
+| analog power at the full-scale rate | at most 0.36 | 0.304 | | | mW | met (tt only) |
+| nonlinearity lambda, extracted core | -0.5 to 0.5 (stretch 0.15) | 0.032 | 0.024 | 0.002 | % | met, stretch met |
+| ratio error at 2 pF | -1 to 1 | 0.011 | -0.079 | 0.058 | % | met |
+| ratio error at 8 pF | -1 to 1 | 0.004 | -0.023 | 0.012 | % | met |
+| ratio error at 16 pF | -1 to 1 | -0.069 | -0.049 | -0.134 | % | met |
+| test-mode ratio M of C_TEST | 0.49 to 0.51 | 0.50002 | 0.50004 | 0.50076 | | met |
+| the same over fixed-seed mismatch | 0.49 to 0.51 | 0.50010 to 0.50016, sample 3 no value | 0.50004 to 0.50014 | 0.50051 to 0.50131 | | pending, one run stopped |
+| integrator op-amp phase margin | at least 55 | 66.7 | 68.5 | 64.0 | deg | met |
+| control-loop phase margin | at least 45 | 63.4 | 65.2 | 59.1 | deg | met |
+| control-loop phase margin, extracted core alone (signoff/cesta_core.toml) | at least 45 | 60.0 | 61.2 | 56.0 | deg | met |
+
+The planted circuit fault (the PMOS half of the sensor select on the wrong gate) and the planted
+layout fault (the op-amp input gates swapped) were both caught in that run, and cesta_core ended
+SIGNOFF PASS. The sign-off spec check took 2394 s and the whole `.ci/run` 48 minutes on 8 cores.
 
 ## Drawn core
 
@@ -122,7 +127,8 @@ The limit is 45 deg.
 
 signoff/cesta_cap.toml gives cesta_core its layout key, so every converter bench simulates the
 extracted core and the decks include only cesta_top. The op-amp and the OTA stay listed for
-stab_int and stab_ctl, which instantiate them on their own. The convert bench was run once at tt
+stab_int and stab_ctl, which instantiate them on their own. Before the class-AB op-amp (commit 44ea6e3),
+the convert bench was run once at tt
 on each netlist, two runs at a time on a shared 8-core machine, so the times are a rough guide.
 
 | Figure | Schematic core | Extracted core |
