@@ -148,10 +148,10 @@ fails LVS.
 
 Each sensor pin is loaded in every bench with 3 pF to ground (pad, ESD, bond) and 100 ohm of lead.
 `make leads` runs fullscale at tt and ss_cold with 100, 250, 500 and 1000 ohm a lead and writes
-doc/leads.md. With the schematic and the extracted core (commit 9706a21), ratio_16p read -0.04,
--0.12, -0.33 and -1.32% at ss_cold and -0.47% at tt with 500 ohm, so the largest lead
-resistance per pin at which ratio_16p stays within 1% is 500 ohm. Three of the four tt runs
-stopped with "timestep too small" and gave no value (see Simulator stops).
+doc/leads.md. In its run at commit de94192 (schematic with the extracted core) ratio_16p read
+-0.07, -0.18, -0.46 and -1.74% at tt and -0.05, -0.12 and -0.33% at ss_cold up to 500 ohm (the
+1000 ohm run at ss_cold stopped with "timestep too small"). The largest lead resistance per pin
+at which ratio_16p stays within 1% is therefore 500 ohm.
 
 ## Crossings
 
