@@ -157,20 +157,21 @@ at which ratio_16p stays within 1% is therefore 500 ohm.
 
 `make crossings` runs the shortest bench of each block (convert, startup, stab_int, stab_ctl and
 the comparator's comp) once at ss_cold with 1.32 V, ff_hot with 1.08 V, ss_cold with fast
-resistors and capacitors and ff_hot with slow ones, and writes doc/crossings.md. In that run
-(commit 9706a21, schematic with the extracted core) the integrator margin stayed at 60.9 deg or
-more, the control-loop margin at 59.1 deg or more, the comparator delay at 2.7 ns or less and its
-hysteresis between 53 and 71 mV, and start-up took at most 2.5 us. The control-loop crossover
-fell to 3.1 MHz with slow resistors and capacitors at ff_hot. Three of the four convert runs and
-the start-up run with fast passives at ss_cold stopped with "timestep too small".
+resistors and capacitors and ff_hot with slow ones, and writes doc/crossings.md. In its run at
+commit de94192 (schematic with the extracted core) the 12 pF reading stayed within -0.23% in the
+three convert runs that finished, the integrator margin at 60.9 deg or more, the control-loop
+margin at 59.1 deg or more, the comparator delay at 2.7 ns or less with a hysteresis of 53 to
+71 mV, and start-up took at most 2.5 us. The control-loop crossover fell to 3.1 MHz with slow
+resistors and capacitors at ff_hot. The convert run at ss_cold with 1.32 V stopped with
+"timestep too small".
 
 ## Simulator stops
 
 Earlier versions stopped in about a third of the whole-circuit runs with "timestep too small" as
-the comparator switched. The cause was a Newton step that diverged at a floating node inside the
-kit's latch in the phase logic; the phase logic now has its own latch (doc/design_notes.md,
-Simulator stops). The lead sweep and crossings records above were made before that change, at
-commit 9706a21, and list the runs that stopped.
+the comparator switched. The main cause was a Newton step that diverged at a floating node inside
+the kit's latch in the phase logic; the phase logic now has its own latch (doc/design_notes.md,
+Simulator stops). A few runs still stop: two of about 30 in the sign-off run and two of 28 in the
+lead sweep and crossings, and their rows are listed in signoff/pending.
 
 ## Using it
 
