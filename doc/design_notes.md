@@ -47,7 +47,10 @@ schematic unless an entry says otherwise.
   With 5 fF on the regenerating nodes, a 0.25 ns step limit, rshunt and a looser abstol and
   vntol, the three runs that had failed (ratio at tt, convert at tt and ff_hot) completed. The
   ratio bench at tt still stopped at 4.6 us, again as the comparator fell, and completed with
-  10 fF on those nodes and on the tail.
+  10 fF on those nodes and on the tail. Later runs showed that any change moves such a stop, so
+  these completions were not a fix; the cause is under Simulator stops below. The step limit is
+  now 0.5 ns, which cut the time points by about a third with the periods within 0.03% of
+  those at 0.25 ns (convert at tt, lambda at ss_cold).
 
 - With C_INT 8 pF and C_OFF 1 pF, a direct 4 ns pull-down on the C_OFF edge into transfer
   dropped S by 100 mV and V_INT to 0.47 V, across the threshold that the comparator had just
