@@ -2,42 +2,39 @@
 
 namespace eval record {}
 
-# Read every name = value line of a run folder's logs
-proc record::figures {folder} {
-    set figures [dict create]
+# Text of a run folder's logs, run.log then post.log, those that exist
+proc record::logs {folder} {
+    set text ""
     foreach name {run.log post.log} {
         set path [file join $folder $name]
-        if {![file exists $path]} {
-            continue
+        if {[file exists $path]} {
+            set handle [open $path r]
+            append text [read $handle] \n
+            close $handle
         }
-        set handle [open $path r]
-        while {[gets $handle line] >= 0} {
-            if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value] && [string is double -strict $value]} {
-                dict set figures $key $value
-            }
+    }
+    return $text
+}
+
+# Every name = value line of the logs
+proc record::figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value] && [string is double -strict $value]} {
+            dict set figures $key $value
         }
-        close $handle
     }
     return $figures
 }
 
-# First line of a run's logs that says why it stopped, or empty
-proc record::failure {folder} {
+# First line of the logs that says why the run stopped, or empty
+proc record::failure {folder text} {
     if {![file isdirectory $folder]} {
         return "no run folder"
     }
-    foreach name {run.log post.log} {
-        set path [file join $folder $name]
-        if {![file exists $path]} {
-            continue
-        }
-        set handle [open $path r]
-        set text [read $handle]
-        close $handle
-        foreach pattern {{Timestep too small[^\n]*} {(?n)^periods: .*$} {(?n)^\s*Error:.*$} {(?n)^ERROR.*$}} {
-            if {[regexp $pattern $text reason]} {
-                return [string trim $reason]
-            }
+    foreach pattern {{Timestep too small[^\n]*} {(?n)^periods: .*$} {(?n)^\s*Error:.*$} {(?n)^ERROR.*$}} {
+        if {[regexp $pattern $text reason]} {
+            return [string trim $reason]
         }
     }
     return ""
@@ -47,7 +44,8 @@ proc record::failure {folder} {
 proc record::table {names folders} {
     set lines [list "| run | [join $names { | }] | note |" "|[string repeat ---| [expr {[llength $names] + 2}]]"]
     foreach folder $folders {
-        set figures [figures $folder]
+        set text [logs $folder]
+        set figures [figures $text]
         set row [list [file tail $folder]]
         set missing 0
         foreach name $names {
@@ -58,7 +56,7 @@ proc record::table {names folders} {
                 incr missing
             }
         }
-        set note [failure $folder]
+        set note [failure $folder $text]
         if {$note eq "" && $missing > 0} {
             set note "figures missing"
         }
