@@ -12,9 +12,13 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 all: test
 
-# Read a 12 pF sensor at typical and print the periods and the reading
+# Read a 12 pF sensor and print the periods, the ratio and the reading on lines of their own
+# The whole report of signoff goes to build/convert.log.
 convert: layout
-	signoff sim $(CONFIG) convert --corner $(CORNER) | grep -E '^convert|period_(offset|reference|sensor)_ns|sensor_pf|row function'
+	@mkdir -p build
+	set -o pipefail; signoff sim $(CONFIG) convert --corner $(CORNER) > build/convert.log 2>&1 || { tail -5 build/convert.log; exit 1; }
+	@grep -E '^row function' build/convert.log
+	@grep -E '^(period_(offset|reference|sensor)_ns|ratio|sensor_pf) = ' build/signoff/cesta_cap.sim.convert/spec/convert/$(CORNER)/post.log
 
 # Run one bench at one corner while designing
 sim: layout

@@ -71,6 +71,7 @@ puts "post: known answers"
 check convert_reading {
     set figures [run_case convert [file join $work convert.txt] [file join $root tests cases caps_8p.txt]]
     expect_near [dict get $figures sensor_pf] 12.0 0.001
+    expect_near [dict get $figures ratio] 1.5 1e-5
     expect_near [dict get $figures period_offset_ns] 100.0 0.01
     expect_near [dict get $figures period_reference_ns] 300.0 0.01
     expect_near [dict get $figures error_pct] 0.0 0.01

@@ -170,6 +170,7 @@ proc periods::report {bench folder vdd} {
     switch -- $bench {
         convert {
             set reading [expr {$reference * [ratio $phases sensor]}]
+            puts [format "ratio = %.6f" [ratio $phases sensor]]
             puts [format "sensor_pf = %.5f" $reading]
             puts [format "error_pct = %.4f" [expr {100.0 * ($reading / [dict get $values sensor_nominal_pf] - 1.0)}]]
         }
