@@ -1,0 +1,118 @@
+# Tests of the sequencer bench runner
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches seq results.tcl]
+
+set passed 0
+set failed 0
+set misses {}
+
+# Record one case
+proc check {name script} {
+    global passed failed misses
+    if {[catch {uplevel 1 $script} message]} {
+        incr failed
+        lappend misses "$name: $message"
+        puts "FAIL $name: $message"
+    } else {
+        incr passed
+        puts "ok   $name"
+    }
+}
+
+proc expect_equal {value expected} {
+    if {$value != $expected} {
+        error "got $value, expected $expected"
+    }
+}
+
+proc expect_error {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error, expected one matching $pattern"
+    }
+    if {![string match $pattern $message]} {
+        error "error '$message' does not match $pattern"
+    }
+}
+
+proc read_case {name} {
+    set handle [open [file join $::root tests cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Run the runner and return its exit status and output
+proc run_runner {args} {
+    set status [catch {exec tclsh [file join $::root benches seq run.tcl] {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+set work [file join $root build tests seq]
+file delete -force $work
+file mkdir $work
+
+puts "seq: known answer"
+check known_log {
+    set results [seqresults::parse [read_case seq_known.log]]
+    expect_equal [dict get $results frames] 21
+    expect_equal [dict get $results checks] 214
+    expect_equal [dict get $results failures] 3
+    expect_equal [dict get $results reset_unknowns] 2
+}
+check leading_zero_is_decimal {
+    set results [seqresults::parse [string map {"failures 3" "failures 010"} [read_case seq_known.log]]]
+    expect_equal [dict get $results failures] 10
+}
+
+puts "seq: bad inputs"
+check missing_line_fails {
+    expect_error {seqresults::parse [read_case seq_missing.log]} "no result reset_unknowns"
+}
+check garbled_line_fails {
+    expect_error {seqresults::parse [read_case seq_garbled.log]} "garbled result line*"
+}
+check unfinished_bench_fails {
+    expect_error {seqresults::parse [read_case seq_unfinished.log]} "*did not finish"
+}
+check repeated_line_fails {
+    set text [read_case seq_known.log]
+    expect_error {seqresults::parse "RESULT failures 0\n$text"} "*appears twice"
+}
+check empty_log_fails {
+    expect_error {seqresults::parse ""} "no result*"
+}
+check no_checks_fails {
+    set text [string map {"checks 214" "checks 0"} [read_case seq_known.log]]
+    expect_error {seqresults::parse $text} "*no checks"
+}
+
+puts "seq: runner exits"
+check missing_model_fails {
+    set env(SIGNOFF_DIR) $work
+    lassign [run_runner -model [file join $work absent.sv]] status output
+    unset env(SIGNOFF_DIR)
+    if {!$status} {
+        error "runner exited 0 without a model"
+    }
+    if {[regexp -line {^failures = } $output]} {
+        error "runner printed a figure without a model"
+    }
+}
+check failed_compile_fails {
+    set broken [file join $work broken_model.sv]
+    set handle [open $broken w]
+    puts $handle "module cesta_model (input wire sel_sns"
+    close $handle
+    set env(SIGNOFF_DIR) $work
+    lassign [run_runner -model $broken -params [file join $root tests cases seq_known.log]] status output
+    unset env(SIGNOFF_DIR)
+    if {!$status || ![string match "*iverilog failed*" $output]} {
+        error "runner did not fail on a broken model: $output"
+    }
+}
+
+puts "$passed passed, $failed failed"
+foreach miss $misses {
+    puts "miss: $miss"
+}
