@@ -5,6 +5,7 @@
 module seq_tb;
 
     localparam int PERIODS = 128;
+    localparam int SKIP = 2;
     localparam real CLOCK_PS = 10000.0;
     localparam logic [15:0] FLAG = 16'hFFFF;
     localparam int LOG_SIZE = 256;
@@ -72,6 +73,7 @@ module seq_tb;
     logic [2:0] log_code [0:LOG_SIZE-1];
     real        log_period [0:LOG_SIZE-1];
     logic       log_stopped [0:LOG_SIZE-1];
+    logic       log_restarted [0:LOG_SIZE-1];
     logic       log_mode [0:LOG_SIZE-1];
     integer     log_edges [0:LOG_SIZE-1];
     integer     phases = 0;
@@ -82,6 +84,7 @@ module seq_tb;
         log_code[phases % LOG_SIZE] = {sel_sns, sel_ref, sel_tst};
         log_period[phases % LOG_SIZE] = 0.0;
         log_stopped[phases % LOG_SIZE] = osc_stopped;
+        log_restarted[phases % LOG_SIZE] = 1'b0;
         log_mode[phases % LOG_SIZE] = test_mode;
         log_edges[phases % LOG_SIZE] = 0;
         phases = phases + 1;
@@ -122,6 +125,7 @@ module seq_tb;
         model.i_ref = saved_iref;
         osc_stopped = 1'b0;
         log_stopped[(phases - 1) % LOG_SIZE] = 1'b0;
+        log_restarted[(phases - 1) % LOG_SIZE] = 1'b1;
     endtask
 
     // Decode sdo from the pin
@@ -190,6 +194,11 @@ module seq_tb;
                 check(count !== FLAG && (count - expected) <= 1.0 && (expected - count) <= 1.0,
                       $sformatf("frame %0d %s reads %0d, expected %0.2f", frames, name, count, expected));
                 line = {line, $sformatf(" %s %0d (%0.2f)", name, count, expected)};
+
+                // Count the model's edges in the phase, the partial period included
+                if (!log_restarted[slot])
+                    check(log_edges[slot] == SKIP + 1 + PERIODS,
+                          $sformatf("frame %0d %s spans %0d OSC edges, expected %0d", frames, name, log_edges[slot], SKIP + 1 + PERIODS));
             end
         end
         $display("%s", line);
