@@ -76,6 +76,8 @@ module seq_tb;
     logic       log_restarted [0:LOG_SIZE-1];
     logic       log_mode [0:LOG_SIZE-1];
     integer     log_edges [0:LOG_SIZE-1];
+    real        log_open [0:LOG_SIZE-1];
+    real        log_close [0:LOG_SIZE-1];
     integer     phases = 0;
     integer     first_phase = 0;
     logic       osc_stopped = 1'b0;
@@ -87,6 +89,8 @@ module seq_tb;
         log_restarted[phases % LOG_SIZE] = 1'b0;
         log_mode[phases % LOG_SIZE] = test_mode;
         log_edges[phases % LOG_SIZE] = 0;
+        log_open[phases % LOG_SIZE] = -1.0;
+        log_close[phases % LOG_SIZE] = -1.0;
         phases = phases + 1;
     endtask
 
@@ -100,10 +104,19 @@ module seq_tb;
         open_phase();
     end
 
+    // Time the model's edges that open and close the count window
+    // The edge that ends the period in which the selects change is the first one of a phase.
+    integer slot_now;
+
     always @(posedge osc) begin
         if (phases > 0) begin
-            log_period[(phases - 1) % LOG_SIZE] = model.period;
-            log_edges[(phases - 1) % LOG_SIZE] = log_edges[(phases - 1) % LOG_SIZE] + 1;
+            slot_now = (phases - 1) % LOG_SIZE;
+            log_period[slot_now] = model.period;
+            log_edges[slot_now] = log_edges[slot_now] + 1;
+            if (log_edges[slot_now] == SKIP + 1)
+                log_open[slot_now] = $realtime;
+            if (log_edges[slot_now] == SKIP + 1 + PERIODS)
+                log_close[slot_now] = $realtime;
         end
         if (model.period > 0.0 && model.period < shortest)
             shortest = model.period;
@@ -157,7 +170,7 @@ module seq_tb;
         integer index, slot, phase;
         logic [15:0] count;
         logic [2:0] expected_code;
-        real expected;
+        real expected, mean;
         string name, line;
 
         frames = frames + 1;
@@ -190,9 +203,18 @@ module seq_tb;
                 check(count === FLAG, $sformatf("frame %0d %s with OSC stopped reads %0d, expected the flag", frames, name, count));
                 line = {line, $sformatf(" %s %0d (flag)", name, count)};
             end else begin
-                expected = PERIODS * log_period[slot] * 1e12 / CLOCK_PS;
+                // Take the period as the model ran it over the window
+                if (log_close[slot] > 0.0) begin
+                    mean = (log_close[slot] - log_open[slot]) / PERIODS;
+                    expected = PERIODS * mean / CLOCK_PS;
+                end else begin
+                    mean = 0.0;
+                    expected = -10.0;
+                end
                 check(count !== FLAG && (count - expected) <= 1.0 && (expected - count) <= 1.0,
                       $sformatf("frame %0d %s reads %0d, expected %0.2f", frames, name, count, expected));
+                check(mean > 0.998e12 * log_period[slot] && mean < 1.002e12 * log_period[slot],
+                      $sformatf("frame %0d %s mean period %0.1f ps, model period %0.1f ps", frames, name, mean, 1e12 * log_period[slot]));
                 line = {line, $sformatf(" %s %0d (%0.2f)", name, count, expected)};
 
                 // Count the model's edges in the phase, the partial period included

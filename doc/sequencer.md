@@ -89,7 +89,8 @@ the converter's 5 us start-up limit, so a running converter is never flagged.
 
 The seq bench runs cesta_seq around the real-number model cesta_model in Icarus, with the
 model's typical parameters and a 16 pF sensor. It decodes sdo from the pin and checks every
-count against 128 times the model's period for that phase, within one count, in both modes. It
+count against 128 times the model's mean period over the count window, within one count, in
+both modes. It also checks that each phase spans 131 OSC edges, the partial period included. It
 also changes test_mode during a transfer, delays the selects into the model by a random part of
 its period, resets in mid-phase and in mid-transfer, and stops OSC (i_ref = 0) for one phase
 and for a whole frame. It prints the number of failed checks (failures) and the number of
