@@ -173,10 +173,21 @@ the kit's latch in the phase logic; the phase logic now has its own latch (doc/d
 Simulator stops). A few runs still stop: two of about 30 in the sign-off run and two of 28 in the
 lead sweep and crossings, and their rows are listed in signoff/pending.
 
+## Sequencer
+
+cells/cesta_seq.sv is the SystemVerilog sequencer. It steps the selects through the offset,
+reference, test and sensor phases (reference plus test in place of the sensor in test mode),
+counts the 100 MHz clock over 128 OSC periods in each, and shifts the four 16-bit counts out on
+one pin. A phase whose OSC stops ends after 1024 clock cycles with the count 65535, so the frame
+never hangs. doc/sequencer.md gives the frame and the serial format. The seq bench
+(benches/seq) runs it around the real-number model in Icarus and prints the failed checks and
+the unknown outputs after reset, and tests/faults/seq_window_one_period_late.patch is its
+planted fault.
+
 ## Using it
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice, Tcl, make, Magic, KLayout and its Python
-module ($PYTHON_EXE), netgen and `signoff`, the project's
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice, Icarus Verilog, Tcl, make, Magic, KLayout
+and its Python module ($PYTHON_EXE), netgen and `signoff`, the project's
 sign-off tool, which runs the benches at every corner and holds each figure to the
 specification. Only a run whose last line is SIGNOFF PASS is signed off. Until then the run ends
 SIGNOFF OPEN and the items still open are in signoff/pending, which `make test` prints.
@@ -208,9 +219,9 @@ redraws doc/cesta_core_layout.png from the GDS.
 
 | path | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block |
+| cells/ | one SPICE subcircuit a block, and the SystemVerilog sequencer |
 | layout/ | the Magic script that draws cesta_core, the GDS patch for the rppd, the picture script and the LU.b and wide-metal checker |
 | benches/ | the ngspice decks, their shared harness, the period measurement and run records (Tcl), the crossings corners |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | tests of the measurement scripts, their inputs and the planted faults |
-| doc/ | the design review table, the design notes, the lead sweep and crossings records, the layout picture |
+| doc/ | the design review table, the design notes, the sequencer's guide, the lead sweep and crossings records, the layout picture |
