@@ -221,7 +221,7 @@ redraws doc/cesta_core_layout.png from the GDS.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the SystemVerilog sequencer |
 | layout/ | the Magic script that draws cesta_core, the GDS patch for the rppd, the picture script and the LU.b and wide-metal checker |
-| benches/ | the ngspice decks, their shared harness, the period measurement and run records (Tcl), the crossings corners |
+| benches/ | the ngspice decks, the sequencer bench in Icarus, their shared harness, the period measurement and run records (Tcl), the crossings corners |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | tests of the measurement scripts, their inputs and the planted faults |
 | doc/ | the design review table, the design notes, the sequencer's guide, the lead sweep and crossings records, the layout picture |
