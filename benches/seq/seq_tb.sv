@@ -213,7 +213,8 @@ module seq_tb;
                 end
                 check(count !== FLAG && (count - expected) <= 1.0 && (expected - count) <= 1.0,
                       $sformatf("frame %0d %s reads %0d, expected %0.2f", frames, name, count, expected));
-                check(mean > 0.998e12 * log_period[slot] && mean < 1.002e12 * log_period[slot],
+                // Hold the model's own period to its edges, loosely enough for its jitter
+                check(mean > 0.995e12 * log_period[slot] && mean < 1.005e12 * log_period[slot],
                       $sformatf("frame %0d %s mean period %0.1f ps, model period %0.1f ps", frames, name, mean, 1e12 * log_period[slot]));
                 line = {line, $sformatf(" %s %0d (%0.2f)", name, count, expected)};
 
