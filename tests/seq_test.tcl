@@ -111,6 +111,25 @@ check failed_compile_fails {
         error "runner did not fail on a broken model: $output"
     }
 }
+check failed_run_fails {
+    set stopping [file join $work stopping_model.sv]
+    set handle [open $stopping w]
+    puts $handle "`timescale 1ps/1fs"
+    puts $handle "module cesta_model (input wire sel_sns, input wire sel_ref, input wire sel_tst, output reg osc);"
+    puts $handle "  real c_sensor, i_ref, period;"
+    puts $handle "  initial \$fatal(1, \"no parameters\");"
+    puts $handle "endmodule"
+    close $handle
+    set env(SIGNOFF_DIR) $work
+    lassign [run_runner -model $stopping -params [file join $root tests cases seq_known.log]] status output
+    unset env(SIGNOFF_DIR)
+    if {!$status || ![string match "*vvp failed*" $output]} {
+        error "runner did not fail when the simulation stopped: $output"
+    }
+    if {[regexp -line {^failures = } $output]} {
+        error "runner printed a figure from a stopped simulation"
+    }
+}
 
 puts "$passed passed, $failed failed"
 foreach miss $misses {

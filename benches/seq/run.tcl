@@ -45,7 +45,7 @@ if {[catch {exec iverilog -g2012 -s seq_tb -o [file join $work seq_tb.vvp] {*}$s
 # Run it
 puts "seq: running with $params and a $sensor_pf pF sensor"
 set status [catch {
-    exec vvp -n [file join $work seq_tb.vvp] +cesta_params=$params +c_sensor_pf=$sensor_pf 2>@1
+    exec vvp -n [file join $work seq_tb.vvp] +cesta_params=$params +c_sensor_pf=$sensor_pf +cesta_seed=1 2>@1
 } output]
 set log [open [file join $work seq_tb.log] w]
 puts $log $output
