@@ -6,6 +6,7 @@ module seq_tb;
 
     localparam int PERIODS = 128;
     localparam int SKIP = 2;
+    localparam int TIMEOUT = 1024;
     localparam real CLOCK_PS = 10000.0;
     localparam logic [15:0] FLAG = 16'hFFFF;
     localparam int LOG_SIZE = 256;
@@ -78,11 +79,16 @@ module seq_tb;
     integer     log_edges [0:LOG_SIZE-1];
     real        log_open [0:LOG_SIZE-1];
     real        log_close [0:LOG_SIZE-1];
+    real        log_start [0:LOG_SIZE-1];
+    real        log_last [0:LOG_SIZE-1];
+    real        log_end [0:LOG_SIZE-1];
     integer     phases = 0;
     integer     first_phase = 0;
     logic       osc_stopped = 1'b0;
 
     task automatic open_phase;
+        if (phases > 0)
+            log_end[(phases - 1) % LOG_SIZE] = $realtime;
         log_code[phases % LOG_SIZE] = {sel_sns, sel_ref, sel_tst};
         log_period[phases % LOG_SIZE] = 0.0;
         log_stopped[phases % LOG_SIZE] = osc_stopped;
@@ -91,6 +97,9 @@ module seq_tb;
         log_edges[phases % LOG_SIZE] = 0;
         log_open[phases % LOG_SIZE] = -1.0;
         log_close[phases % LOG_SIZE] = -1.0;
+        log_start[phases % LOG_SIZE] = $realtime;
+        log_last[phases % LOG_SIZE] = -1.0;
+        log_end[phases % LOG_SIZE] = -1.0;
         phases = phases + 1;
     endtask
 
@@ -113,6 +122,7 @@ module seq_tb;
             slot_now = (phases - 1) % LOG_SIZE;
             log_period[slot_now] = model.period;
             log_edges[slot_now] = log_edges[slot_now] + 1;
+            log_last[slot_now] = $realtime;
             if (log_edges[slot_now] == SKIP + 1)
                 log_open[slot_now] = $realtime;
             if (log_edges[slot_now] == SKIP + 1 + PERIODS)
@@ -170,7 +180,7 @@ module seq_tb;
         integer index, slot, phase;
         logic [15:0] count;
         logic [2:0] expected_code;
-        real expected, mean;
+        real expected, mean, quiet;
         string name, line;
 
         frames = frames + 1;
@@ -202,6 +212,11 @@ module seq_tb;
             if (log_stopped[slot]) begin
                 check(count === FLAG, $sformatf("frame %0d %s with OSC stopped reads %0d, expected the flag", frames, name, count));
                 line = {line, $sformatf(" %s %0d (flag)", name, count)};
+
+                // Time the phase from its last OSC edge, or from its start if it had none
+                quiet = (log_end[slot] - (log_last[slot] >= 0.0 ? log_last[slot] : log_start[slot])) / CLOCK_PS;
+                check(quiet > TIMEOUT - 0.01 && quiet < TIMEOUT + 4.0,
+                      $sformatf("frame %0d %s ended %0.2f clk cycles after its last OSC edge, expected %0d to %0d", frames, name, quiet, TIMEOUT, TIMEOUT + 4));
             end else begin
                 // Take the period as the model ran it over the window
                 if (log_close[slot] > 0.0) begin

@@ -93,5 +93,6 @@ count against 128 times the model's mean period over the count window, within on
 both modes. It also checks that each phase spans 131 OSC edges, the partial period included. It
 also changes test_mode during a transfer, delays the selects into the model by a random part of
 its period, resets in mid-phase and in mid-transfer, and stops OSC (i_ref = 0) for one phase
-and for a whole frame. It prints the number of failed checks (failures) and the number of
+and for a whole frame, where each flagged phase must end 1024 to 1028 clk cycles after its last
+OSC edge. It prints the number of failed checks (failures) and the number of
 unknown outputs seen after the first reset (reset_unknowns). Both must be 0.
