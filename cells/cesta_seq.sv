@@ -1,10 +1,15 @@
 // cesta-cap sequencer
 
-`timescale 1ns / 1ps
+// A whole nanosecond of precision, because under d_cosim ngspice steps back within a rejected
+// time step, and Icarus reports a time reversal for any step back longer than one tick.
+`timescale 1ns / 1ns
 
 module cesta_seq #(
     parameter int PERIODS = 128,
     parameter int SKIP = 2,
+    // The converter's periods settle for about six periods after power-up (offset period 313,
+    // 303, 304.18, 304.38, then 304.24 ns at tt), so the first phase after reset skips more.
+    parameter int WARMUP = 6,
     // The longest legal period is 2.5 us (250 clk cycles). 1024 cycles (10.24 us) is four of
     // those and also covers the converter's 5 us start-up limit, so a live OSC never times out.
     parameter int TIMEOUT = 1024
@@ -21,10 +26,11 @@ module cesta_seq #(
 
     localparam logic [15:0] FLAG = 16'hFFFF;
     localparam logic [15:0] FULL = 16'hFFFE;
-    localparam int EDGE_BITS = $clog2(PERIODS + SKIP + 1);
+    localparam int EDGE_BITS = $clog2(PERIODS + SKIP + WARMUP + 1);
     localparam int GAP_BITS = $clog2(TIMEOUT + 1);
     localparam logic [EDGE_BITS-1:0] LAST_EDGE = EDGE_BITS'(PERIODS - 1);
     localparam logic [EDGE_BITS-1:0] SKIP_EDGES = EDGE_BITS'(SKIP);
+    localparam logic [EDGE_BITS-1:0] WARM_EDGES = EDGE_BITS'(SKIP + WARMUP);
     localparam logic [GAP_BITS-1:0] GAP_LIMIT = GAP_BITS'(TIMEOUT - 1);
 
     // Synchronisers and osc edge detect
@@ -52,6 +58,7 @@ module cesta_seq #(
     logic [GAP_BITS-1:0]  gap;
     logic [15:0]          count;
     logic [47:0]          held;
+    logic                 warm;
     logic                 timed_out;
     logic                 phase_done;
     logic [15:0]          result;
@@ -71,8 +78,10 @@ module cesta_seq #(
             sel_sns  <= 1'b0;
             sel_ref  <= 1'b0;
             sel_tst  <= 1'b0;
+            warm     <= 1'b1;
         end else if (phase_done) begin
             phase    <= phase + 2'd1;
+            warm     <= 1'b0;
             counting <= 1'b0;
             edges    <= '0;
             gap      <= '0;
@@ -92,7 +101,7 @@ module cesta_seq #(
             // Open the window after the skipped periods, close it after PERIODS more
             if (osc_edge) begin
                 if (!counting) begin
-                    if (edges == SKIP_EDGES) begin
+                    if (edges == (warm ? WARM_EDGES : SKIP_EDGES)) begin
                         counting <= 1'b1;
                         edges    <= '0;
                         count    <= 16'd1;

@@ -6,6 +6,7 @@ module seq_tb;
 
     localparam int PERIODS = 128;
     localparam int SKIP = 2;
+    localparam int WARMUP = 6;
     localparam int TIMEOUT = 1024;
     localparam real CLOCK_PS = 10000.0;
     localparam logic [15:0] FLAG = 16'hFFFF;
@@ -77,6 +78,7 @@ module seq_tb;
     logic       log_restarted [0:LOG_SIZE-1];
     logic       log_mode [0:LOG_SIZE-1];
     integer     log_edges [0:LOG_SIZE-1];
+    integer     log_skip [0:LOG_SIZE-1];
     real        log_open [0:LOG_SIZE-1];
     real        log_close [0:LOG_SIZE-1];
     real        log_start [0:LOG_SIZE-1];
@@ -95,6 +97,7 @@ module seq_tb;
         log_restarted[phases % LOG_SIZE] = 1'b0;
         log_mode[phases % LOG_SIZE] = test_mode;
         log_edges[phases % LOG_SIZE] = 0;
+        log_skip[phases % LOG_SIZE] = SKIP;
         log_open[phases % LOG_SIZE] = -1.0;
         log_close[phases % LOG_SIZE] = -1.0;
         log_start[phases % LOG_SIZE] = $realtime;
@@ -108,9 +111,11 @@ module seq_tb;
             open_phase();
     end
 
+    // The first phase after reset skips WARMUP periods more
     always @(posedge rst_n) begin
         first_phase = phases;
         open_phase();
+        log_skip[(phases - 1) % LOG_SIZE] = SKIP + WARMUP;
     end
 
     // Time the model's edges that open and close the count window
@@ -123,9 +128,9 @@ module seq_tb;
             log_period[slot_now] = model.period;
             log_edges[slot_now] = log_edges[slot_now] + 1;
             log_last[slot_now] = $realtime;
-            if (log_edges[slot_now] == SKIP + 1)
+            if (log_edges[slot_now] == log_skip[slot_now] + 1)
                 log_open[slot_now] = $realtime;
-            if (log_edges[slot_now] == SKIP + 1 + PERIODS)
+            if (log_edges[slot_now] == log_skip[slot_now] + 1 + PERIODS)
                 log_close[slot_now] = $realtime;
         end
         if (model.period > 0.0 && model.period < shortest)
@@ -235,8 +240,8 @@ module seq_tb;
 
                 // Count the model's edges in the phase, the partial period included
                 if (!log_restarted[slot])
-                    check(log_edges[slot] == SKIP + 1 + PERIODS,
-                          $sformatf("frame %0d %s spans %0d OSC edges, expected %0d", frames, name, log_edges[slot], SKIP + 1 + PERIODS));
+                    check(log_edges[slot] == log_skip[slot] + 1 + PERIODS,
+                          $sformatf("frame %0d %s spans %0d OSC edges, expected %0d", frames, name, log_edges[slot], log_skip[slot] + 1 + PERIODS));
             end
         end
         $display("%s", line);
