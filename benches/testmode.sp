@@ -1,16 +1,28 @@
-testmode: 4 pF test capacitor against the 8 pF reference
+testmode: 4 pF test capacitor against the 8 pF reference, selects from the sequencer
 .include cells/cesta_top.spice
 .include benches/include/harness.sp
 VDD vdd 0 pwl(0 0 100n {vdd})
 
-* offset, reference, test, with a 12 pF sensor left on the pins
-.param c_sensor=12p t_ref=4.0u t_tst=8.7u
-VSNS sel_sns_src 0 0
-VREF sel_ref_src 0 pwl(0 0 {t_ref} 0 {t_ref+200p} {vdd} {t_tst} {vdd} {t_tst+200p} 0)
-VTST sel_tst_src 0 pwl(0 0 {t_tst} 0 {t_tst+200p} {vdd})
+* 12 pF sensor left on the pins
+.param c_sensor=12p
+
+* sequencer in test mode, short frame: offset, reference, test, then reference plus test
+aosc [osc] [osc_d] osc_bridge
+.model osc_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+aseq [osc_d] [sel_sns_d sel_ref_d sel_tst_d last_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["testmode_frame.vvp"] delay=10p
+asel [sel_sns_d sel_ref_d sel_tst_d last_d] [sel_sns_src sel_ref_src sel_tst_src last] select_bridge
+.model select_bridge dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
+RLAST last 0 1meg
 
 .control
-set tstop=12.5u
+* Compile the sequencer into this run's folder, where d_cosim looks for it
+shell iverilog -g2012 -s testmode_frame -o testmode_frame.vvp $ROOT/cells/cesta_seq.sv $ROOT/benches/frame/testmode_frame.sv
+
+* End at the fourth phase, which the figures do not use. 13.5 us bounds a frame at ss_cold.
+save v(last)
+stop when v(last) > 0.6
+set tstop=13.5u
 let sensor_nominal_pf = 12
 .include benches/include/run.sp
 .endc
