@@ -24,6 +24,7 @@ sim: layout
 unit:
 	@mkdir -p build
 	set -o pipefail; tclsh tests/post_test.tcl | tee build/unit.log
+	set -o pipefail; tclsh tests/model_test.tcl | tee build/model_test.log
 
 # Draw cesta_core and write its GDS in a fresh Magic run
 # Magic writes the rppd without EXTBlock (111/0), which the kit's LVS needs, so extblock.py adds it.
@@ -59,8 +60,8 @@ test: unit rules-test
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	echo "rules and sign-off exit status $$status"; \
-	cat build/unit.log build/rules_test.log | awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
-	    END { if (n != 2) { print "test counts missing"; exit 1 } print p " passed, " f " failed" }' || status=1; \
+	cat build/unit.log build/model_test.log build/rules_test.log | awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
+	    END { if (n != 3) { print "test counts missing"; exit 1 } print p " passed, " f " failed" }' || status=1; \
 	exit $$status
 
 # Test the latch-up and wide-metal spacing checker on generated layouts

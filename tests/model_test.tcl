@@ -1,0 +1,206 @@
+# Tests of the model bench measurements and the model
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches model measure.tcl]
+
+set passed 0
+set failed 0
+set cases [file join $root tests cases]
+set work [file join $root build tests model]
+file delete -force $work
+file mkdir $work
+
+# Record one case
+proc check {name script} {
+    global passed failed
+    if {[catch {uplevel 1 $script} message]} {
+        incr failed
+        puts "FAIL $name: $message"
+    } else {
+        incr passed
+        puts "ok   $name"
+    }
+}
+
+proc expect_near {value expected tolerance} {
+    if {abs($value - $expected) > $tolerance} {
+        error "got $value, expected $expected within $tolerance"
+    }
+}
+
+proc expect_error {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error, expected one matching $pattern"
+    }
+    if {![string match $pattern $message]} {
+        error "error '$message' does not match $pattern"
+    }
+}
+
+# Run the model on a parameter file and return its rising edges
+proc model_edges {params select periods {extra {}}} {
+    set vvp [file join $::work model.vvp]
+    if {![file exists $vvp]} {
+        exec iverilog -g2012 -s cesta_model_period_tb -o $vvp \
+            [file join $::root cells cesta_model.sv] [file join $::root benches model period_tb.sv]
+    }
+    set output [exec vvp -n $vvp +cesta_params=$params +c_sensor_pf=8 +select=$select +periods=$periods {*}$extra]
+    set edges {}
+    foreach line [split $output \n] {
+        if {[regexp {^osc_rise_s = (\S+)$} $line -> value]} {
+            lappend edges $value
+        }
+    }
+    return $edges
+}
+
+puts "model: deck figures"
+check figures_known {
+    set figures [modelbench::figures [file join $cases model_log.txt] {i_ref i_snk v_cm}]
+    expect_near [dict get $figures i_ref] 1.94489e-5 1e-11
+    expect_near [dict get $figures v_cm] 0.499398 1e-9
+}
+check figures_missing_fail {
+    expect_error {modelbench::figures [file join $cases model_log.txt] {i_ref c_int}} "*no figure c_int"
+}
+check figures_garbled_fail {
+    expect_error {modelbench::figures [file join $cases model_log_garbled.txt] {i_ref i_snk}} "*i_snk is no number*"
+}
+check figures_no_log_fail {
+    expect_error {modelbench::figures [file join $work absent.log] {i_ref}} "no log*"
+}
+
+puts "model: charge and steering"
+check split_charge_known {
+    # +2 from 0 to 1, a ramp through zero at 1.5, -1 from 2 to 3
+    lassign [modelbench::split_charge {0 1 2 3} {2 2 -2 -2} 0 3] positive negative
+    expect_near $positive 2.5 1e-12
+    expect_near $negative -2.5 1e-12
+    lassign [modelbench::split_charge {0 1 2 3} {2 2 -2 -2} 0.5 2.5] positive negative
+    expect_near $positive 1.5 1e-12
+    expect_near $negative -1.5 1e-12
+}
+check split_charge_outside_fails {
+    expect_error {modelbench::split_charge {0 1 2} {1 1 1} 0 3} "*outside the waveform"
+    expect_error {modelbench::split_charge {0 1 2} {1 1 1} 1 1} "empty interval*"
+}
+
+# Sink of 10 until edge + off, nothing, source of 20 from edge + on (times in ns, step 0.01)
+proc steering_wave {edge off on first second} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 10000} {incr index} {
+        set time [expr {$index * 0.01}]
+        if {$time <= $edge + $off} {
+            set value $first
+        } elseif {$time >= $edge + $on} {
+            set value $second
+        } else {
+            set value 0.0
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+check steering_rise_known {
+    lassign [steering_wave 50.0 1.2 2.5 -10.0 20.0] times values
+    lassign [modelbench::steering $times $values 50.0 rise 20.0 40.0 20.0 10.0] off on
+    expect_near $off 1.2 0.02
+    expect_near $on 2.5 0.02
+}
+check steering_fall_known {
+    lassign [steering_wave 50.0 0.6 3.5 20.0 -10.0] times values
+    lassign [modelbench::steering $times $values 50.0 fall 20.0 40.0 20.0 10.0] off on
+    expect_near $off 0.6 0.02
+    expect_near $on 3.5 0.02
+}
+check steering_swapped_edge_differs {
+    # reading a rising edge as a falling one must not give the same delays
+    lassign [steering_wave 50.0 1.2 2.5 -10.0 20.0] times values
+    lassign [modelbench::steering $times $values 50.0 fall 20.0 40.0 20.0 10.0] off on
+    if {abs($off - 1.2) < 0.5 && abs($on - 2.5) < 0.5} {
+        error "swapped edge gave $off and $on"
+    }
+}
+check steering_bad_currents_fail {
+    expect_error {modelbench::steering {0 1} {0 0} 0.5 rise 0.1 0.1 0 10} "*positive source and sink*"
+    expect_error {modelbench::steering {0 1} {0 0} 0.5 sideways 0.1 0.1 20 10} "unknown edge direction*"
+}
+
+puts "model: periods"
+check settled_period_known {
+    # two slow start-up periods, then 100, 100 settling and 10, 10, 10, 10 measured
+    set edges {0 300 600 700 800 810 820 830 840}
+    lassign [modelbench::settled_period $edges 550 2 4] period complete drift
+    expect_near $period 10.0 1e-9
+    expect_near $drift 90.0 1e-9
+    if {$complete != 6} {
+        error "complete $complete"
+    }
+}
+check settled_period_ignores_startup {
+    set edges {0 10 20 30 40 500 510 520 530}
+    expect_error {modelbench::settled_period $edges 100 2 4} "*fewer than 6"
+}
+
+puts "model: parameter files"
+check params_round_trip {
+    set path [file join $work round.params]
+    modelbench::write_params $path {"written by the test"} [dict create i_ref 1.9449e-5 lag_reset -4.27e-3]
+    set back [modelbench::read_params $path]
+    expect_near [dict get $back i_ref] 1.9449e-5 1e-10
+    expect_near [dict get $back lag_reset] -4.27e-3 1e-9
+}
+check params_garbled_fail {
+    expect_error {modelbench::read_params [file join $cases model_garbled.params]} "*not a name and a number*"
+}
+check params_missing_file_fails {
+    expect_error {modelbench::read_params [file join $work absent.params]} "no parameter file*"
+}
+
+puts "model: model in Icarus"
+check model_period_known {
+    # 200 ns of sensor charge plus 252 ns of offset
+    set edges [model_edges [file join $cases model_known.params] 100 4]
+    lassign [modelbench::settled_period $edges 0 1 3] period
+    expect_near $period 452e-9 1e-13
+}
+check model_offset_and_test_known {
+    lassign [modelbench::settled_period [model_edges [file join $cases model_known.params] 000 4] 0 1 3] offset
+    expect_near $offset 252e-9 1e-13
+    lassign [modelbench::settled_period [model_edges [file join $cases model_known.params] 001 4] 0 1 3] test
+    expect_near $test 352e-9 1e-13
+}
+check model_transfer_is_high_time {
+    # OSC is high for the 284 ns transfer and low for the 168 ns reset
+    set vvp [file join $work model.vvp]
+    set tb [file join $work high_tb.sv]
+    set handle [open $tb w]
+    puts $handle {`timescale 1ps/1fs
+module high_tb;
+  wire osc;
+  real rise;
+  cesta_model dut (.sel_sns(1'b1), .sel_ref(1'b0), .sel_tst(1'b0), .osc(osc));
+  always @(posedge osc) rise = $realtime;
+  always @(negedge osc) if (rise > 0) begin $display("high_s = %.12e", ($realtime - rise) * 1e-12); $finish; end
+endmodule}
+    close $handle
+    exec iverilog -g2012 -s high_tb -o [file join $work high.vvp] [file join $::root cells cesta_model.sv] $tb
+    set output [exec vvp -n [file join $work high.vvp] +cesta_params=[file join $cases model_known.params] +c_sensor_pf=8]
+    if {![regexp {high_s = (\S+)} $output -> high]} {
+        error "no high time in: $output"
+    }
+    expect_near $high 284e-9 1e-13
+}
+check model_missing_parameter_fails {
+    expect_error {model_edges [file join $cases model_missing.params] 100 2} "*lacks parameters*"
+}
+check model_garbled_parameter_fails {
+    expect_error {model_edges [file join $cases model_garbled.params] 100 2} "*not a name and a number*"
+}
+
+puts "$passed passed, $failed failed"
+if {$failed > 0} {
+    exit 1
+}
