@@ -8,7 +8,10 @@ JOBS ?= 8
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all convert sim test unit layout picture signoff pending clean rules rules-test leads crossings
+.PHONY: all convert sim test unit layout picture signoff pending clean rules rules-test leads crossings model-sweep model-counts
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_PARAMS := $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/model.params)
+MODEL_INPUTS := cells/cesta_model.sv $(wildcard cells/*.spice benches/model/*.sp benches/model/*.sv benches/model/*.tcl benches/include/*.sp)
 
 all: test
 
@@ -105,6 +108,23 @@ crossings: layout
 	        tclsh benches/post/record.tcl $$figures build/crossings/$$group/spec/$$bench doc/crossings.md || exit 1; \
 	    done; \
 	done
+
+# Run the model bench at one corner for its parameter file, outside CI
+# A run that fails leaves no parameter file and its log names the reason.
+build/model/%/model.params: build/layout/cesta_core.gds $(MODEL_INPUTS)
+	rm -rf build/model/$* build/model/$*-run
+	mkdir -p build/model/$*
+	-signoff sim $(CONFIG) model --corner $* --out build/model/$*-run > build/model/$*.log 2>&1
+	-cp build/model/$*-run/spec/model/$*/model.params $@
+
+# Sweep the three-signal reading from 1 to 16 pF with the model at every corner
+model-sweep: $(MODEL_PARAMS)
+	tclsh benches/model/records.tcl sweep doc/model_records.md build/model $(MODEL_CORNERS)
+	tclsh benches/model/plot.tcl build/model/sweep_points.txt doc/model_sweep.png
+
+# Count an 8 pF sensor over 16 to 1024 periods and work out the frame rate at every corner
+model-counts: $(MODEL_PARAMS)
+	tclsh benches/model/records.tcl counts doc/model_records.md build/model $(MODEL_CORNERS)
 
 clean:
 	rm -rf build spec

@@ -17,6 +17,7 @@ module cesta_model (input wire sel_sns, input wire sel_ref, input wire sel_tst, 
 
   real transfer_time, reset_time;
   integer seed;
+  integer jitter_on;
   bit loaded = 1'b0;
 
   localparam int REQUIRED = 18;
@@ -124,6 +125,8 @@ module cesta_model (input wire sel_sns, input wire sel_ref, input wire sel_tst, 
       c_sensor = 0.0;
     if (!$value$plusargs("cesta_seed=%d", seed))
       seed = 1;
+    if (!$value$plusargs("cesta_jitter=%d", jitter_on))
+      jitter_on = 1;
     i_ref = i_ref_measured;
     loaded = 1'b1;
     forever begin
@@ -132,13 +135,13 @@ module cesta_model (input wire sel_sns, input wire sel_ref, input wire sel_tst, 
         wait (i_ref > 0.0);
       end
       reset_time = reset(i_ref);
-      if (jitter_reset > 0.0)
+      if (jitter_on != 0 && jitter_reset > 0.0)
         reset_time = reset_time + jitter_reset * $dist_normal(seed, 0, 1000000) * 1e-6;
       #(reset_time * 1e12);
       if (i_ref <= 0.0)
         continue;
       transfer_time = transfer(selected(sel_sns, sel_ref, sel_tst), floating(sel_sns), i_ref);
-      if (jitter_transfer > 0.0)
+      if (jitter_on != 0 && jitter_transfer > 0.0)
         transfer_time = transfer_time + jitter_transfer * $dist_normal(seed, 0, 1000000) * 1e-6;
       osc = 1'b1;
       #(transfer_time * 1e12);

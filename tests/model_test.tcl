@@ -7,6 +7,7 @@ set passed 0
 set failed 0
 set cases [file join $root tests cases]
 set work [file join $root build tests model]
+source [file join $root benches model records.tcl]
 file delete -force $work
 file mkdir $work
 
@@ -144,6 +145,42 @@ check settled_period_ignores_startup {
     expect_error {modelbench::settled_period $edges 100 2 4} "*fewer than 6"
 }
 
+puts "model: noise"
+# Log grid from 1 Hz to a top frequency, 200 points a decade, with a flat density
+proc flat_spectrum {top density} {
+    set frequencies {}
+    set densities {}
+    for {set index 0} {$index <= int(200 * log10($top))} {incr index} {
+        lappend frequencies [expr {10.0 ** ($index / 200.0)}]
+        lappend densities $density
+    }
+    return [list $frequencies $densities]
+}
+check charge_noise_white_known {
+    # white current noise integrated over T has a variance of S T / 2
+    lassign [flat_spectrum 1e11 1e-12] frequencies densities
+    expect_near [modelbench::interval_noise $frequencies $densities 1e-6 charge] 7.071e-16 1.5e-17
+    expect_near [modelbench::interval_noise $frequencies $densities 4e-6 charge] 1.414e-15 3e-17
+}
+check difference_noise_band_known {
+    # a flat band B changes across a long interval with a variance of 2 S B
+    lassign [flat_spectrum 1e9 1e-9] frequencies densities
+    expect_near [modelbench::interval_noise $frequencies $densities 1e-6 difference] 4.472e-5 1e-6
+    expect_error {modelbench::interval_noise $frequencies $densities 1e-6 sideways} "unknown noise kind*"
+}
+check input_noise_divides_by_gain {
+    lassign [flat_spectrum 1e9 1e-8] frequencies densities
+    set gains [lmap frequency $frequencies {expr {$frequency < 1e6 ? 10.0 : 1.0}}]
+    lassign [modelbench::input_noise $frequencies $densities $frequencies $gains 1e-3] noise corner
+    expect_near $corner 1e6 2e4
+    expect_near $noise [expr {sqrt(2e-18 * 1e6 * 3.141592653589793 / 2)}] 5e-8
+    expect_error {modelbench::input_noise $frequencies $densities $frequencies [lmap f $frequencies {expr 10.0}] 1e-3} "*never falls*"
+}
+check spectrum_garbled_fails {
+    expect_error {modelbench::read_spectrum [file join $cases model_spectrum_garbled.txt]} "*garbled line*"
+    expect_error {modelbench::read_spectrum [file join $cases model_log.txt]} "*not a noise spectrum*"
+}
+
 puts "model: parameter files"
 check params_round_trip {
     set path [file join $work round.params]
@@ -193,11 +230,84 @@ endmodule}
     }
     expect_near $high 284e-9 1e-13
 }
+check model_jitter_spread_known {
+    # 1 ns rms on every transfer and none on the reset spreads the periods by 1 ns
+    set edges [model_edges [file join $cases model_jitter.params] 100 400]
+    set periods {}
+    foreach first [lrange $edges 0 end-1] second [lrange $edges 1 end] {
+        lappend periods [expr {$second - $first}]
+    }
+    lassign [records::statistics $periods] mean deviation
+    expect_near $mean 452e-9 0.2e-9
+    expect_near $deviation 1e-9 0.15e-9
+    lassign [modelbench::settled_period [model_edges [file join $cases model_jitter.params] 100 4 +cesta_jitter=0] 0 1 3] period
+    expect_near $period 452e-9 1e-13
+}
 check model_missing_parameter_fails {
     expect_error {model_edges [file join $cases model_missing.params] 100 2} "*lacks parameters*"
 }
 check model_garbled_parameter_fails {
     expect_error {model_edges [file join $cases model_garbled.params] 100 2} "*not a name and a number*"
+}
+
+puts "model: records"
+check reading_known {
+    # counts of 1000, 3000 and 2000 read half the reference
+    lassign [records::reading 1000 3000 2000 8.0 4.0] ratio value error
+    expect_near $ratio 0.5 1e-12
+    expect_near $value 4.0 1e-12
+    expect_near $error 0.0 1e-9
+    lassign [records::reading 1000 3000 2010 8.0 4.0] ratio value error
+    expect_near $error 1.0 1e-9
+}
+check reading_swapped_phases_differ {
+    # reference and sensor swapped must not read the same
+    lassign [records::reading 1000 2000 3000 8.0 4.0] ratio value error
+    expect_near $ratio 2.0 1e-12
+}
+check reading_flat_reference_fails {
+    expect_error {records::reading 1000 1000 2000 8.0 4.0} "*equals the offset*"
+}
+check statistics_known {
+    lassign [records::statistics {2 4 4 4 5 5 7 9}] mean deviation least largest
+    expect_near $mean 5.0 1e-12
+    expect_near $deviation [expr {sqrt(32.0 / 7.0)}] 1e-12
+    if {$least != 2 || $largest != 9} {
+        error "range $least to $largest"
+    }
+    lassign [records::statistics {9 7 5 5 4 4 4 2}] mean deviation least largest
+    if {$least != 2 || $largest != 9} {
+        error "reversed range $least to $largest"
+    }
+    expect_error {records::statistics {3}} "*two values or more"
+}
+check parse_known_and_garbled {
+    set rows [records::parse {"sweep c_pf = 1.50 phase = offset count = 3891" "other line"} sweep]
+    if {[llength $rows] != 1 || [dict get [lindex $rows 0] count] != 3891 || [dict get [lindex $rows 0] phase] ne "offset"} {
+        error "parsed $rows"
+    }
+    expect_error {records::parse {"sweep c_pf = 1.50 phase offset"} sweep} "garbled sweep line*"
+    expect_error {records::parse {"nothing here"} sweep} "no sweep lines*"
+}
+check agreement_reads_run_and_failure {
+    set folder [file join $work agreement]
+    file mkdir $folder
+    set handle [open [file join $folder tt.log] w]
+    puts $handle "model tt: vdd=1.2, transistor_period_ns=512.45, model_period_ns=512.22, period_error_pct=-0.0446"
+    close $handle
+    set handle [open [file join $folder ss_cold.log] w]
+    puts $handle "model ss_cold: the command of bench model exited with 1: model: period: 5 periods after 1.5e-06 s, fewer than 6; see x"
+    close $handle
+    set lines [records::agreement {tt ss_cold ff_hot} $folder]
+    if {[lindex $lines 0] ne "| tt | 512.45 | 512.22 | -0.045 | met |"} {
+        error "tt row [lindex $lines 0]"
+    }
+    if {![string match "| ss_cold | no value | no value | no value | model: period: 5 periods*" [lindex $lines 1]]} {
+        error "ss_cold row [lindex $lines 1]"
+    }
+    if {[lindex $lines 2] ne "| ff_hot | no value | no value | no value | no run |"} {
+        error "ff_hot row [lindex $lines 2]"
+    }
 }
 
 puts "$passed passed, $failed failed"

@@ -21,17 +21,17 @@ RF vint s 1g
 CL vint 0 50f
 
 * C_OFF edges as the phase logic drives them
-VCOFF coff 0 pwl(0 0 300n 0 320n {vdd} 700n {vdd} 710n 0)
+VCOFF coff 0 pwl(0 0 300n 0 320n {vdd} {t_coff} {vdd} {t_coff+10n} 0)
 
-* sink ramp up to the high trip, then the source ramp down past the low trip
-ITEST 0 s pwl(0 0 450n 0 451n {-sink_test} 660n {-sink_test} 661n 0 800n 0 801n {source_test} 930n {source_test} 931n 0)
+* sink ramp up past the high trip, then the source ramp down past the low trip, at the block's own currents
+ITEST 0 s pwl(0 0 450n 0 451n {-sink_test} {t_sink_end} {-sink_test} {t_sink_end+1n} 0 {t_source} 0 {t_source+1n} {source_test} {t_source_end} {source_test} {t_source_end+1n} 0)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vint) v(s) v(vcm) v(coff)
-tran 0.1n 1u 0 0.5n
+tran 0.1n @tstop@ 0 0.5n
 let vint = v(vint)
 let lag = v(s) - v(vcm)
 let vcm = v(vcm)

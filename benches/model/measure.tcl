@@ -163,3 +163,108 @@ proc modelbench::read_params {path} {
     close $handle
     return $parameters
 }
+
+# Noise of a spectrum over an interval of length T, from a one-sided density in units per root hertz
+# kind charge weights it as the integral of a current over T, kind difference as the change of a voltage across T.
+# Where the grid is too coarse to follow the weight's ripple (spacing above 1/4T), the ripple's mean is used.
+proc modelbench::interval_noise {frequencies densities length kind} {
+    set count [llength $frequencies]
+    if {$count < 2 || $count != [llength $densities]} {
+        error "noise spectrum needs two points or more"
+    }
+    if {$length <= 0} {
+        error "interval must be positive"
+    }
+    if {$kind ni {charge difference}} {
+        error "unknown noise kind $kind"
+    }
+    set pi 3.141592653589793
+    set sum 0.0
+    set previous {}
+    for {set index 0} {$index < $count} {incr index} {
+        set frequency [lindex $frequencies $index]
+        set density [lindex $densities $index]
+        if {![number $frequency] || ![number $density] || $frequency <= 0} {
+            error "garbled noise point $frequency $density"
+        }
+        set spacing 0.0
+        foreach neighbour [list [expr {$index - 1}] [expr {$index + 1}]] {
+            if {$neighbour >= 0 && $neighbour < $count} {
+                set spacing [expr {max($spacing, abs([lindex $frequencies $neighbour] - $frequency))}]
+            }
+        }
+        set ripple [expr {sin($pi * $frequency * $length) ** 2}]
+        if {$spacing > 0.25 / $length} {
+            set ripple 0.5
+        }
+        if {$kind eq "charge"} {
+            set weight [expr {$ripple / ($pi * $frequency) ** 2}]
+        } else {
+            set weight [expr {4.0 * $ripple}]
+        }
+        set value [expr {$density ** 2 * $weight}]
+        if {$previous ne ""} {
+            lassign $previous last_frequency last_value
+            set sum [expr {$sum + 0.5 * ($value + $last_value) * ($frequency - $last_frequency)}]
+        }
+        set previous [list $frequency $value]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# Read a wrdata noise spectrum, frequency and density columns under a header
+proc modelbench::read_spectrum {path} {
+    if {![file exists $path]} {
+        error "no noise spectrum $path"
+    }
+    set handle [open $path r]
+    set header [gets $handle]
+    if {[lindex $header 0] ne "frequency" || [llength $header] != 2} {
+        close $handle
+        error "$path: header is not a noise spectrum: $header"
+    }
+    set frequencies {}
+    set densities {}
+    while {[gets $handle line] >= 0} {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 2 || ![number [lindex $line 0]] || ![number [lindex $line 1]]} {
+            close $handle
+            error "$path: garbled line: $line"
+        }
+        lappend frequencies [lindex $line 0]
+        lappend densities [lindex $line 1]
+    }
+    close $handle
+    return [list $frequencies $densities]
+}
+
+# Input-referred noise of an amplifier over an interval, from its output density and its gain
+# The output density is divided by the gain at each frequency and kept up to the gain's 3 dB
+# frequency, and the pi/2 factor turns that band into the noise bandwidth of one pole.
+# Returns the noise and the 3 dB frequency.
+proc modelbench::input_noise {frequencies densities gain_frequencies gains length} {
+    set low [lindex $gains 0]
+    set corner {}
+    foreach frequency $gain_frequencies gain $gains {
+        if {$gain < $low / sqrt(2.0)} {
+            set corner $frequency
+            break
+        }
+    }
+    if {$corner eq ""} {
+        error "the gain never falls 3 dB below [format %.4g $low]"
+    }
+    set kept_frequencies {}
+    set kept {}
+    foreach frequency $frequencies density $densities {
+        if {$frequency >= $corner} {
+            break
+        }
+        lappend kept_frequencies $frequency
+        lappend kept [expr {$density / [wave::value_at $gain_frequencies $gains $frequency]}]
+    }
+    set noise [interval_noise $kept_frequencies $kept $length difference]
+    return [list [expr {$noise * sqrt(3.141592653589793 / 2.0)}] $corner]
+}

@@ -26,8 +26,8 @@ set vdd $env(SIGNOFF_VDD)
 # Sensor of the comparison, pin load and run lengths
 set sensor 8e-12
 set pad 3e-12
-set startup 1.5e-6
-set tstop 5.2e-6
+set startup 1.2e-6
+set tstop 5.4e-6
 set skip 2
 set count 4
 
@@ -104,10 +104,16 @@ if {[catch {modelbench::figures $log {i_ref i_snk v_cm v_ctl v_cmc v_rst c_ref c
 set parameters [dict merge $parameters $figures]
 
 # Measure C_INT, C_OFF and the summing-node lag on the extracted core
+# The test currents are the block's own, so the lag follows the slopes of the converter.
 progress "core at $corner"
-set sink_test 10e-6
-set source_test 20e-6
-write_deck core "integrator core with test currents" [dict create sink_test $sink_test source_test $source_test]
+set sink_test [dict get $parameters i_snk]
+set source_test [dict get $parameters i_ref]
+set t_sink_end [expr {451e-9 + 0.28 * 8e-12 / $sink_test}]
+set t_coff [expr {$t_sink_end + 40e-9}]
+set t_source [expr {$t_coff + 100e-9}]
+set t_source_end [expr {$t_source + 0.36 * 8e-12 / $source_test}]
+write_deck core "integrator core with the switched currents" [dict create sink_test $sink_test source_test $source_test \
+    t_sink_end $t_sink_end t_coff $t_coff t_source $t_source t_source_end $t_source_end tstop [expr {$t_source_end + 70e-9}]]
 simulate core
 if {[catch {
     set table [wave::read_table [file join $folder core.txt]]
@@ -115,25 +121,29 @@ if {[catch {
     set vint [wave::column $table vint]
     set lag [wave::column $table lag]
     set vcm [dict get $parameters v_cm]
+    set sink_window [list 450e-9 [expr {$t_sink_end + 1e-9}]]
+    set source_window [list $t_source [expr {$t_source_end + 1e-9}]]
 
     # ramp slopes, sink up and source down
-    set up_low [crossing $times $vint [expr {$vcm - 0.05}] rise 450e-9 661e-9]
-    set up_high [crossing $times $vint [expr {$vcm + 0.05}] rise 450e-9 661e-9]
-    set down_high [crossing $times $vint [expr {$vcm + 0.10}] fall 800e-9 931e-9]
-    set down_low [crossing $times $vint [expr {$vcm - 0.02}] fall 800e-9 931e-9]
+    set up_low [crossing $times $vint [expr {$vcm - 0.05}] rise {*}$sink_window]
+    set up_high [crossing $times $vint [expr {$vcm + 0.05}] rise {*}$sink_window]
+    set down_high [crossing $times $vint [expr {$vcm + 0.10}] fall {*}$source_window]
+    set down_low [crossing $times $vint [expr {$vcm - 0.02}] fall {*}$source_window]
     set c_int_reset [expr {$sink_test * ($up_high - $up_low) / 0.10}]
     set c_int_transfer [expr {$source_test * ($down_low - $down_high) / 0.12}]
     set c_int [expr {0.5 * ($c_int_reset + $c_int_transfer)}]
 
     # lag near the trips
-    set lag_reset [expr {0.5 * ([wave::value_at $times $lag $up_high] + [wave::value_at $times $lag [crossing $times $vint $vcm rise 450e-9 661e-9]])}]
-    set lag_transfer [expr {0.5 * ([wave::value_at $times $lag $down_low] + [wave::value_at $times $lag [crossing $times $vint [expr {$vcm - 0.04}] fall 800e-9 931e-9]])}]
+    set lag_reset [expr {0.5 * ([wave::value_at $times $lag $up_high] + [wave::value_at $times $lag [crossing $times $vint $vcm rise {*}$sink_window]])}]
+    set lag_transfer [expr {0.5 * ([wave::value_at $times $lag $down_low] + [wave::value_at $times $lag [crossing $times $vint [expr {$vcm - 0.04}] fall {*}$source_window]])}]
 
-    # C_OFF steps, up at 300 ns and down at 700 ns
+    # C_OFF steps, up at 300 ns and down at t_coff
     set step_up [expr {[wave::value_at $times $vint 440e-9] - [wave::value_at $times $vint 290e-9]}]
     set lag_up [expr {[wave::value_at $times $lag 440e-9] - [wave::value_at $times $lag 290e-9]}]
-    set step_down [expr {[wave::value_at $times $vint 790e-9] - [wave::value_at $times $vint 690e-9]}]
-    set lag_down [expr {[wave::value_at $times $lag 790e-9] - [wave::value_at $times $lag 690e-9]}]
+    set before [expr {$t_coff - 10e-9}]
+    set after [expr {$t_coff + 90e-9}]
+    set step_down [expr {[wave::value_at $times $vint $after] - [wave::value_at $times $vint $before]}]
+    set lag_down [expr {[wave::value_at $times $lag $after] - [wave::value_at $times $lag $before]}]
     set c_off [expr {0.5 * $c_int * (($lag_up - $step_up) + ($step_down - $lag_down)) / $vdd}]
 } message]} {
     fail "core: $message"
@@ -181,6 +191,52 @@ foreach name {v_trip_high v_trip_low t_sink_off t_source_on t_source_off t_sink_
     dict set parameters $name [set $name]
 }
 dict set parameters c_pad $pad
+
+# Estimate the period jitter from the noise of the switched currents, the integrator and the comparator
+# A trip that comes late by dt leaves the other current's charge to undo as well, so each trip's
+# timing noise counts (1 + I_other / I) times, as the comparator delay does in the period.
+progress "noise at $corner"
+write_deck noise "noise of the currents, the integrator and the comparator" {}
+simulate noise
+if {[catch {
+    set swing [expr {$c_int * ($v_trip_high - $v_trip_low) + $vdd * $c_off}]
+    set i_ref [dict get $parameters i_ref]
+    set i_snk [dict get $parameters i_snk]
+    set transfer_time [expr {($swing + $sensor * [dict get $parameters v_cm]) / $i_ref}]
+    set reset_time [expr {$swing / $i_snk}]
+    lassign [modelbench::read_spectrum [file join $folder noise_source.txt]] frequencies source_density
+    lassign [modelbench::read_spectrum [file join $folder noise_sink.txt]] - sink_density
+    lassign [modelbench::read_spectrum [file join $folder noise_integrator.txt]] - integrator_density
+    lassign [modelbench::read_spectrum [file join $folder noise_comparator.txt]] - comparator_density
+    set handle [open [file join $folder comparator_gain.txt] r]
+    gets $handle
+    set gain_frequencies {}
+    set gains {}
+    while {[gets $handle line] >= 0} {
+        if {[llength $line] != 2 || ![modelbench::number [lindex $line 1]]} {
+            error "comparator_gain.txt: garbled line: $line"
+        }
+        lappend gain_frequencies [lindex $line 0]
+        lappend gains [lindex $line 1]
+    }
+    close $handle
+    set jitter {}
+    foreach {time current other density} [list $transfer_time $i_ref $i_snk $source_density $reset_time $i_snk $i_ref $sink_density] {
+        set charge [modelbench::interval_noise $frequencies $density $time charge]
+        set integrator [modelbench::interval_noise $frequencies $integrator_density $time difference]
+        lassign [modelbench::input_noise $frequencies $comparator_density $gain_frequencies $gains $time] comparator bandwidth
+        set slope [expr {$current / $c_int}]
+        set trip [expr {sqrt($integrator ** 2 + $comparator ** 2) / $slope * (1.0 + $other / $current)}]
+        lappend jitter [expr {sqrt(($charge / $current) ** 2 + $trip ** 2)}]
+        progress [format "noise over %.1f ns: current %.3f fC, integrator %.1f uV, comparator %.1f uV to %.0f MHz" \
+            [expr {1e9 * $time}] [expr {1e15 * $charge}] [expr {1e6 * $integrator}] [expr {1e6 * $comparator}] [expr {1e-6 * $bandwidth}]]
+    }
+    lassign $jitter jitter_transfer jitter_reset
+} message]} {
+    fail "noise: $message"
+}
+dict set parameters jitter_transfer $jitter_transfer
+dict set parameters jitter_reset $jitter_reset
 progress [format "switched currents %.4f and %.4f uA in the timing run" [expr {1e6 * $source}] [expr {1e6 * $sink}]]
 
 # Write the parameter file
@@ -189,7 +245,8 @@ catch {set commit [exec git -C $root rev-parse --short HEAD]}
 set params [file join $folder model.params]
 modelbench::write_params $params [list \
     "benches/model/run.tcl, signoff sim signoff/cesta_cap.toml model --corner $corner, commit $commit" \
-    "block runs at $corner on the extracted core, SI units"] $parameters
+    "block runs at $corner on the extracted core, SI units" \
+    "jitter_transfer and jitter_reset are estimates from ngspice .noise at 8 pF, rms seconds a half-period"] $parameters
 progress "parameters in $params"
 
 # Run the whole converter at 8 pF with the sensor selected from the start
@@ -205,13 +262,13 @@ if {[catch {
     fail "period: $message"
 }
 
-# Run the model in Icarus with the same sensor
+# Run the model in Icarus with the same sensor and no jitter, as ngspice's devices are silent in a transient
 progress "model in Icarus"
 set vvp [file join $folder model.vvp]
 if {[catch {exec iverilog -g2012 -s cesta_model_period_tb -o $vvp [file join $root cells cesta_model.sv] [file join $here period_tb.sv]} message]} {
     fail "iverilog: $message"
 }
-if {[catch {exec vvp -n $vvp +cesta_params=$params +c_sensor_pf=[expr {1e12 * $sensor}] +periods=[expr {$skip + $count + 2}] > [file join $folder model.log]} message]} {
+if {[catch {exec vvp -n $vvp +cesta_params=$params +c_sensor_pf=[expr {1e12 * $sensor}] +periods=[expr {$skip + $count + 2}] +cesta_jitter=0 > [file join $folder model.log]} message]} {
     fail "vvp: $message"
 }
 if {[catch {
@@ -234,6 +291,7 @@ if {[catch {
 # Print the parameters and the comparison
 dict for {name value} $parameters {
     switch -glob -- $name {
+        jitter_* {puts [format "%s_estimate_ps = %.2f" $name [expr {1e12 * $value}]]}
         i_* {puts [format "%s_ua = %.5f" $name [expr {1e6 * $value}]]}
         c_* {puts [format "%s_pf = %.5f" $name [expr {1e12 * $value}]]}
         t_* {puts [format "%s_ns = %.4f" $name [expr {1e9 * $value}]]}

@@ -1,0 +1,292 @@
+# Long records of the model
+
+set here [file normalize [file dirname [info script]]]
+set root [file normalize [file join $here .. ..]]
+source [file join $here measure.tcl]
+
+namespace eval records {
+    variable clock_period 10e-9
+    variable skip 2
+    variable counted 128
+}
+
+proc records::progress {text} {
+    puts "records: $text"
+    flush stdout
+}
+
+# Compile the records testbench once
+proc records::compile {folder} {
+    global root here
+    set vvp [file join $folder records.vvp]
+    exec iverilog -g2012 -s cesta_model_records_tb -o $vvp [file join $root cells cesta_model.sv] [file join $here records_tb.sv]
+    return $vvp
+}
+
+# Run the model in one mode and return its output lines
+proc records::run {vvp params mode {extra {}}} {
+    return [split [exec vvp -n $vvp +cesta_params=$params +mode=$mode {*}$extra] \n]
+}
+
+# Read lines of the form "KIND name = value name = value ..." into a list of dicts
+proc records::parse {lines kind} {
+    set rows {}
+    foreach line $lines {
+        if {[lindex $line 0] ne $kind} {
+            continue
+        }
+        set fields [lrange $line 1 end]
+        if {[llength $fields] % 3 != 0} {
+            error "garbled $kind line: $line"
+        }
+        set row [dict create]
+        foreach {name equals value} $fields {
+            if {$equals ne "="} {
+                error "garbled $kind line: $line"
+            }
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "no $kind lines in the model output"
+    }
+    return $rows
+}
+
+# Three-signal reading from offset, reference and sensor counts
+# Returns the ratio M, the reading in pF against the on-chip reference, and its error in percent of the true value.
+proc records::reading {offset reference sensor reference_pf true_pf} {
+    if {$reference == $offset} {
+        error "reference count equals the offset count"
+    }
+    set ratio [expr {double($sensor - $offset) / ($reference - $offset)}]
+    set value [expr {$ratio * $reference_pf}]
+    return [list $ratio $value [expr {100.0 * ($value / $true_pf - 1.0)}]]
+}
+
+# Mean, sample standard deviation, least and largest of a list
+proc records::statistics {values} {
+    set number [llength $values]
+    if {$number < 2} {
+        error "statistics need two values or more"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($number)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($number - 1))}] [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+}
+
+# Reading sweep of one corner as Markdown rows and plot points
+proc records::sweep {vvp params corner} {
+    set parameters [modelbench::read_params $params]
+    set reference_pf [expr {1e12 * [dict get $parameters c_ref]}]
+    set counts [dict create]
+    foreach row [parse [run $vvp $params sweep] sweep] {
+        dict set counts [dict get $row c_pf] [dict get $row phase] [dict get $row count]
+    }
+    set lines {}
+    set points {}
+    dict for {capacitance phases} $counts {
+        foreach phase {offset reference sensor} {
+            if {![dict exists $phases $phase]} {
+                error "$corner: no $phase count at $capacitance pF"
+            }
+        }
+        lassign [reading [dict get $phases offset] [dict get $phases reference] [dict get $phases sensor] $reference_pf $capacitance] ratio value error
+        lappend lines [format "| %s | %.2f | %d | %d | %d | %.5f | %.4f | %+.3f |" $corner $capacitance \
+            [dict get $phases offset] [dict get $phases reference] [dict get $phases sensor] $ratio $value $error]
+        lappend points [list $capacitance $error]
+    }
+    return [list $lines $points]
+}
+
+# Count spread against the number of counted periods for one corner
+proc records::counts {vvp params corner} {
+    variable clock_period
+    set groups [dict create]
+    set period {}
+    foreach row [parse [run $vvp $params counts] counts] {
+        dict lappend groups [dict get $row periods] [dict get $row count]
+        set period [dict get $row period_s]
+    }
+    set lines {}
+    dict for {periods values} $groups {
+        lassign [statistics $values] mean deviation least largest
+        set ideal [expr {$periods * $period / $clock_period}]
+        lappend lines [format "| %s | %d | %d | %.3f | %.3f | %d | %d | %.3f | %.4f |" $corner $periods [llength $values] \
+            $ideal $mean $least $largest $deviation [expr {100.0 * $deviation / $ideal}]]
+    }
+    return $lines
+}
+
+# Frame time and rate from the phase periods, normal mode
+proc records::frame {vvp params corner} {
+    variable skip
+    variable counted
+    set periods [dict create]
+    foreach row [parse [run $vvp $params frame] frame] {
+        dict set periods [dict get $row c_pf] [dict get $row phase] [dict get $row period_s]
+    }
+    set lines {}
+    dict for {capacitance phases} $periods {
+        set total 0.0
+        foreach phase {offset reference test sensor} {
+            set total [expr {$total + ($skip + $counted) * [dict get $phases $phase]}]
+        }
+        lappend lines [format "| %s | %.1f | %.2f | %.2f | %.2f | %.2f | %.1f | %.0f |" $corner $capacitance \
+            [expr {1e9 * [dict get $phases offset]}] [expr {1e9 * [dict get $phases reference]}] \
+            [expr {1e9 * [dict get $phases test]}] [expr {1e9 * [dict get $phases sensor]}] \
+            [expr {1e6 * $total}] [expr {1.0 / $total}]]
+    }
+    return $lines
+}
+
+# Replace one section of the records document, keeping the others
+proc records::write_section {path title text} {
+    set sections [dict create]
+    set order {}
+    if {[file exists $path]} {
+        set handle [open $path r]
+        set current {}
+        foreach line [split [read $handle] \n] {
+            if {[regexp {^## (.+)$} $line -> name]} {
+                set current $name
+                lappend order $name
+                dict set sections $name {}
+            } elseif {$current ne ""} {
+                dict append sections $current "$line\n"
+            }
+        }
+        close $handle
+    }
+    if {$title ni $order} {
+        lappend order $title
+    }
+    dict set sections $title "\n$text\n"
+    return [list $order $sections]
+}
+
+# Write the whole document from its sections under the generated header
+proc records::write_document {path header order sections} {
+    set handle [open $path w]
+    puts -nonewline $handle $header
+    foreach name $order {
+        puts $handle "## $name"
+        puts -nonewline $handle [string trimright [dict get $sections $name] \n]
+        puts $handle "\n"
+    }
+    close $handle
+}
+
+# Agreement rows from each corner's bench log
+proc records::agreement {corners folder} {
+    set lines {}
+    foreach corner $corners {
+        set log [file join $folder $corner.log]
+        set text ""
+        if {[file exists $log]} {
+            set handle [open $log r]
+            set text [read $handle]
+            close $handle
+        }
+        set figures [dict create]
+        foreach name {transistor_period_ns model_period_ns period_error_pct} {
+            if {[regexp "(?:^|\[ ,\])$name=(\[-0-9.e+\]+)" $text -> value]} {
+                dict set figures $name $value
+            }
+        }
+        if {[dict size $figures] == 3} {
+            lappend lines [format "| %s | %.2f | %.2f | %+.3f | %s |" $corner [dict get $figures transistor_period_ns] \
+                [dict get $figures model_period_ns] [dict get $figures period_error_pct] \
+                [expr {abs([dict get $figures period_error_pct]) <= 2.0 ? "met" : "missed"}]]
+        } else {
+            set reason "no run"
+            if {[regexp {exited with \d+: ([^;\n]+)} $text -> message]} {
+                set reason $message
+            }
+            lappend lines "| $corner | no value | no value | no value | $reason |"
+        }
+    }
+    return $lines
+}
+
+# Run as the make targets' script: records.tcl sweep|counts DOCUMENT FOLDER CORNER...
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    lassign $argv kind document folder
+    set corners [lrange $argv 3 end]
+    if {$kind ni {sweep counts} || [llength $corners] == 0} {
+        puts stderr "usage: tclsh records.tcl sweep|counts DOCUMENT FOLDER CORNER..."
+        exit 2
+    }
+    set status 0
+    set vvp [records::compile $folder]
+    set commit [exec git -C $root rev-parse --short HEAD]
+    lassign [records::write_section $document "Model agreement at 8 pF" [join [concat \
+        [list "Each corner's model bench compares the model with one whole-circuit transistor run at 8 pF." \
+        "" "| Corner | Transistor period (ns) | Model period (ns) | Error (%) | Status |" "|---|---|---|---|---|"] \
+        [records::agreement $corners $folder]] \n]] order sections
+
+    if {$kind eq "sweep"} {
+        set lines [list "Each sensor value is read in its own offset, reference and sensor phases, each with two settling periods and 128 counted periods of the 100 MHz clock. The reading is M times the on-chip reference at that corner, against the true sensor value." \
+            "" "| Corner | C_X (pF) | Offset count | Reference count | Sensor count | M | Reading (pF) | Error (%) |" "|---|---|---|---|---|---|---|---|"]
+        set plot {}
+        foreach corner $corners {
+            set params [file join $folder $corner model.params]
+            records::progress "sweep at $corner"
+            if {[catch {records::sweep $vvp $params $corner} result]} {
+                lappend lines "| $corner | no value | | | | | | $result |"
+                set status 1
+                continue
+            }
+            lassign $result rows points
+            lappend lines {*}$rows
+            lappend plot $corner $points
+        }
+        set handle [open [file join $folder sweep_points.txt] w]
+        foreach {corner points} $plot {
+            foreach point $points {
+                puts $handle "$corner $point"
+            }
+        }
+        close $handle
+        dict set sections "Reading sweep" "\n[join $lines \n]\n"
+        if {"Reading sweep" ni $order} {
+            lappend order "Reading sweep"
+        }
+    } else {
+        set lines [list "An 8 pF sensor is counted over windows of 16 to 1024 periods, sixteen windows back to back at each length, after two settling periods each. The ideal count is the number of periods times the model's period over 10 ns." \
+            "" "| Corner | Periods | Windows | Ideal count | Mean count | Least | Largest | Deviation | Deviation (% of count) |" "|---|---|---|---|---|---|---|---|---|"]
+        set frames [list "A normal frame has offset, reference, test and sensor phases of 130 periods each (two settling and 128 counted)." \
+            "" "| Corner | C_X (pF) | T_OFF (ns) | T_REF (ns) | T_TEST (ns) | T_X (ns) | Frame (us) | Frame rate (1/s) |" "|---|---|---|---|---|---|---|---|"]
+        foreach corner $corners {
+            set params [file join $folder $corner model.params]
+            records::progress "counts and frame at $corner"
+            if {[catch {records::counts $vvp $params $corner} result]} {
+                lappend lines "| $corner | no value | | | | | | | $result |"
+                set status 1
+            } else {
+                lappend lines {*}$result
+            }
+            if {[catch {records::frame $vvp $params $corner} result]} {
+                lappend frames "| $corner | no value | | | | | | $result |"
+                set status 1
+            } else {
+                lappend frames {*}$result
+            }
+        }
+        foreach {title text} [list "Count spread" [join $lines \n] "Frame rate" [join $frames \n]] {
+            dict set sections $title "\n$text\n"
+            if {$title ni $order} {
+                lappend order $title
+            }
+        }
+    }
+
+    set header "# Model records\n\nThis file is generated by `make model-sweep` and `make model-counts` (benches/model/records.tcl)\nfrom cells/cesta_model.sv at commit $commit, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each corner's parameters come\nfrom its own run of the model bench (signoff sim signoff/cesta_cap.toml model), whose block runs\nsimulate the extracted core with the other blocks on their schematics. A corner whose run\nfailed is listed with its reason.\n\n"
+    records::write_document $document $header $order $sections
+    records::progress "wrote $document"
+    exit $status
+}
