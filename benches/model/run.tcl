@@ -193,8 +193,8 @@ foreach name {v_trip_high v_trip_low t_sink_off t_source_on t_source_off t_sink_
 dict set parameters c_pad $pad
 
 # Estimate the period jitter from the noise of the switched currents, the integrator and the comparator
-# A trip that comes late by dt leaves the other current's charge to undo as well, so each trip's
-# timing noise counts (1 + I_other / I) times, as the comparator delay does in the period.
+# A trip that comes late by dt leaves dt of its own current to undo at the other current, so each trip's
+# timing noise counts (1 + I / I_other) times, as the comparator delay does in the period.
 progress "noise at $corner"
 write_deck noise "noise of the currents, the integrator and the comparator" {}
 simulate noise
@@ -226,7 +226,7 @@ if {[catch {
         set integrator [modelbench::interval_noise $frequencies $integrator_density $time difference]
         lassign [modelbench::input_noise $frequencies $comparator_density $gain_frequencies $gains $time] comparator bandwidth
         set slope [expr {$current / $c_int}]
-        set trip [expr {sqrt($integrator ** 2 + $comparator ** 2) / $slope * (1.0 + $other / $current)}]
+        set trip [expr {sqrt($integrator ** 2 + $comparator ** 2) / $slope * (1.0 + $current / $other)}]
         lappend jitter [expr {sqrt(($charge / $current) ** 2 + $trip ** 2)}]
         progress [format "noise over %.1f ns: current %.3f fC, integrator %.1f uV, comparator %.1f uV to %.0f MHz" \
             [expr {1e9 * $time}] [expr {1e15 * $charge}] [expr {1e6 * $integrator}] [expr {1e6 * $comparator}] [expr {1e-6 * $bandwidth}]]
