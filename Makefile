@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 .PHONY: all convert sim test unit layout picture signoff pending clean rules rules-test leads crossings model-sweep model-counts
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_PARAMS := $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/model.params)
-MODEL_INPUTS := cells/cesta_model.sv $(wildcard cells/*.spice benches/model/*.sp benches/model/*.sv benches/model/*.tcl benches/include/*.sp)
+MODEL_INPUTS := cells/cesta_model.sv benches/model/run.tcl benches/model/measure.tcl benches/model/period_tb.sv $(wildcard cells/*.spice benches/model/*.sp benches/include/*.sp)
 
 all: test
 

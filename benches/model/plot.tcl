@@ -58,7 +58,7 @@ foreach error [list -$limit 0 $limit] {
     lappend draw -stroke none -fill black -draw [format "text %.1f,%.1f '%+.1f'" [expr {$left - 42}] [expr {[y_of $error] + 4}] $error]
 }
 lappend draw -draw [format "text %.1f,%.1f 'C_X (pF)'" [expr {[x_of 8] - 25}] [expr {$height - 12}]]
-lappend draw -draw "text 8,20 'Reading error (%), three-signal, 128 periods'"
+lappend draw -draw "text 8,20 'Reading error (%%), three-signal, 128 periods'"
 
 # Draw one line a corner with its legend entry
 set colours {tt "#1f5fbf" ss_cold "#2a9d3a" ff_hot "#c0392b"}
