@@ -230,8 +230,8 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         [records::agreement $corners $folder]] \n]] order sections
 
     if {$kind eq "sweep"} {
-        set lines [list "Each sensor value is read in its own offset, reference and sensor phases, each with two settling periods and 128 counted periods of the 100 MHz clock. The reading is M times the on-chip reference at that corner, against the true sensor value." \
-            "" "| Corner | C_X (pF) | Offset count | Reference count | Sensor count | M | Reading (pF) | Error (%) |" "|---|---|---|---|---|---|---|---|"]
+        set lines [list "Each sensor value is read in its own offset, reference and sensor phases, each with two settling periods and 128 counted periods of the 100 MHz clock. The reading is M times the on-chip reference at that corner, against the true sensor value. The model adds its jitter estimate with its fixed seed, so the error holds both count quantization and the estimated jitter." \
+            "" "!\[Reading error against C_X\](model_sweep.png)" "" "| Corner | C_X (pF) | Offset count | Reference count | Sensor count | M | Reading (pF) | Error (%) |" "|---|---|---|---|---|---|---|---|"]
         set plot {}
         foreach corner $corners {
             set params [file join $folder $corner model.params]
@@ -257,7 +257,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
             lappend order "Reading sweep"
         }
     } else {
-        set lines [list "An 8 pF sensor is counted over windows of 16 to 1024 periods, sixteen windows back to back at each length, after two settling periods each. The ideal count is the number of periods times the model's period over 10 ns." \
+        set lines [list "An 8 pF sensor is counted over windows of 16 to 1024 periods, sixteen windows back to back at each length, after two settling periods each. The ideal count is the number of periods times the model's period over 10 ns. The spread holds count quantization and the model's jitter, which is an estimate from ngspice .noise of the switched currents, the integrator and the comparator (table below), drawn with a fixed seed." \
             "" "| Corner | Periods | Windows | Ideal count | Mean count | Least | Largest | Deviation | Deviation (% of count) |" "|---|---|---|---|---|---|---|---|---|"]
         set frames [list "A normal frame has offset, reference, test and sensor phases of 130 periods each (two settling and 128 counted)." \
             "" "| Corner | C_X (pF) | T_OFF (ns) | T_REF (ns) | T_TEST (ns) | T_X (ns) | Frame (us) | Frame rate (1/s) |" "|---|---|---|---|---|---|---|---|"]
@@ -276,6 +276,14 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
             } else {
                 lappend frames {*}$result
             }
+        }
+        lappend lines "" "| Corner | Transfer jitter, estimate (ps rms) | Reset jitter, estimate (ps rms) |" "|---|---|---|"
+        foreach corner $corners {
+            if {[catch {modelbench::read_params [file join $folder $corner model.params]} parameters]} {
+                lappend lines "| $corner | no value | $parameters |"
+                continue
+            }
+            lappend lines [format "| %s | %.0f | %.0f |" $corner [expr {1e12 * [dict get $parameters jitter_transfer]}] [expr {1e12 * [dict get $parameters jitter_reset]}]]
         }
         foreach {title text} [list "Count spread" [join $lines \n] "Frame rate" [join $frames \n]] {
             dict set sections $title "\n$text\n"
