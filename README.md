@@ -52,9 +52,10 @@ Every figure below is from the sign-off run of `.ci/run` in a clean clone of com
 four fixed-seed samples a corner. The converter benches simulate the drawn and extracted
 cesta_core with the other blocks on their schematics (transistors with junction areas and
 estimated wire loads), which signoff reports as "on the schematic". Worst is the figure at the
-corner named under Where. The model, sequencer and flow rows are not built yet, and two runs
-stopped with "timestep too small" (startup at ss_cold and one test-mode sample at tt); all of
-these are listed in signoff/pending.
+corner named under Where. The sequencer and flow rows are not built yet, and two runs stopped
+with "timestep too small" (startup at ss_cold and one test-mode sample at tt); all of these are
+listed in signoff/pending. The model row came later and was not part of that run, so its figures
+are under Real-number model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|
@@ -173,6 +174,89 @@ the kit's latch in the phase logic; the phase logic now has its own latch (doc/d
 Simulator stops). A few runs still stop: two of about 30 in the sign-off run and two of 28 in the
 lead sweep and crossings, and their rows are listed in signoff/pending.
 
+## Real-number model
+
+cells/cesta_model.sv is a real-number SystemVerilog model of cesta_top that runs in Icarus
+(iverilog -g2012). It works out each half-period from the charge balance at the summing node.
+In transfer the source must deliver the selected plates' charge and the repeated offset charge,
+and in reset the sink returns the offset charge:
+
+    t_T = t_source_on + (Q_OFF + C_sel (V_CM + lag_T) + C_bus (V_CM + lag_T - V_RST) + I_SNK t_sink_off) / I_REF
+    t_R = t_sink_on + (Q_OFF + I_REF t_source_off) / I_SNK
+    Q_OFF = C_INT (V_H - V_L) + VDD C_OFF + (C_INT + C_OFF) (lag_T - lag_R)
+
+This is the plan's period equation with each term as the circuit has it. V_H and V_L are V_INT
+at the comparator's output edges, so they hold the hysteresis and the overshoot during the
+comparator delay. The four t_ terms are the phase logic's switching of the currents, and they
+take the place of the plan's t_d (2 + I_REF/I_SNK + I_SNK/I_REF). The selected plates are drawn
+from the summing node's level at the trip (V_CM plus the lag), not from V_CM, which adds 1.4% to
+the slope. S moves from its reset lag to its transfer lag each period, and that charge on C_INT
+and C_OFF is part of Q_OFF. C_bus is the pickup pad, with an unselected sensor in series with its
+drive pad, which moves from VRST to the summing node. The hold at V_CTL adds no term, because
+the charge is the same however it is spread in time as long as X reaches ground before the trip.
+
+| Port or variable | Direction | Function |
+|---|---|---|
+| sel_sns, sel_ref, sel_tst | input | selects, taken at the start of each transfer as S3 closes |
+| osc | output | high in transfer, one rising edge per period |
+| c_sensor | real, read and set | sensor in farads, default from +c_sensor_pf=N, else 0 |
+| i_ref | real, read and set | source current in amperes, the sink keeps its measured ratio; 0 stops OSC at its next edge |
+| period | real, read | period in seconds for the present selects and sensor |
+
+The model reads every parameter at run time from the file that +cesta_params=PATH names, one
+"name value" line each in SI units, and stops on a missing file, name or number.
+benches/model/typical.params was written by the model bench at tt. The model adds a Gaussian
+jitter to each half-period from a fixed seed (+cesta_seed=N, default 1), which is an estimate
+from ngspice .noise. +cesta_jitter=0 turns it off.
+
+### Model bench
+
+benches/model/run.tcl is the command bench `model`. At each corner it runs these decks on the
+kit's models with the extracted core and the other blocks on their schematics:
+
+| Deck | Blocks | Parameters |
+|---|---|---|
+| sources | cesta_bias, cesta_iref in both states, cesta_caps | i_ref, i_snk, v_cm, v_ctl, v_cmc, v_rst, c_ref, c_test |
+| core | cesta_bias, cesta_core with the block's own currents | c_int, c_off, lag_transfer, lag_reset |
+| timing | cesta_bias, cesta_comp, cesta_phase, cesta_iref on V_INT ramps at the converter's slopes | v_trip_high, v_trip_low, t_sink_off, t_source_on, t_source_off, t_sink_on |
+| noise | .noise of the switched currents, the integrator with 8 pF and its pads, the comparator | jitter_transfer, jitter_reset (estimates) |
+| period | cesta_top with the bench harness, 8 pF selected from the start, 5.4 us | the transistor period, never a parameter |
+
+The transistor period is the mean of the last four periods, with two settling periods after
+1.2 us of start-up. The model runs without jitter for the comparison, because ngspice's devices
+are silent in a transient. The bench prints period_error_pct, the model against the transistors
+at 8 pF. It took about 3.5 minutes a corner on one core. `signoff sim` of the bench gave:
+
+| Corner | Transistor period (ns) | Model period (ns) | Error (%) |
+|---|---|---|---|
+| tt | 512.45 | 511.76 | -0.135 |
+| ss_cold | 559.88 | 559.49 | -0.070 |
+| ff_hot | 480.86 | 479.30 | -0.324 |
+
+The terms were checked against the waveforms of the lambda bench at tt (8 pF sensor phase).
+There V_INT at the comparator edges was 0.5351 V and 0.4610 V (timing run 0.5352 V and 0.4610 V),
+the lag was 6.8 mV in transfer and -4.2 mV in reset (core run 6.8 mV and -4.2 mV), and the lag's
+move was worth about 11 ns of the 203 ns reset. The model leaves out the summing node's own
+parasitic in the lag term (about 5% of a 0.1 pC term), the on-chip bus parasitic, the residue on
+X at the trip (about 0.02 mV) and a C_OFF edge that has not settled in a short transfer.
+
+The planted fault tests/faults/vrst_tap_length.patch draws the short VRST tap segment ten times
+too long. On a patched copy at tt the model bench read VRST 53.8 mV above V_CM and V_CM 20 mV
+low, and the model period moved from 511.76 to 496.39 ns, still within 0.16% of the transistors.
+The ratio bench then read ratio_2p at +5.65% (tt), +5.59% (ss_cold) and +5.77% (ff_hot), so
+ratio_2p catches it at every corner.
+
+### Long records
+
+`make model-sweep` and `make model-counts` run the model bench at each corner for its parameter
+file (build/model/CORNER/model.params, about 11 minutes for the three) and then sweep the model
+in Icarus. They write doc/model_records.md: the three-signal reading from 1 to 16 pF in 0.5 pF
+steps from 128-period counts, the count spread over 16 to 1024 periods and the frame rate. The
+reading stayed within 0.3% of the true value at every corner, which is count quantization and
+the estimated jitter. A normal frame of an 8 pF sensor takes 226 us at tt (4430 frames a
+second). doc/model_sweep.png plots the reading error, drawn with ImageMagick by
+benches/model/plot.tcl, because $PYTHON_EXE has no matplotlib on this machine.
+
 ## Using it
 
 You need the IHP SG13G2 kit under $PDK_ROOT, ngspice, Tcl, make, Magic, KLayout and its Python
@@ -193,6 +277,8 @@ Run the measurement tests and the whole sign-off, then print the open items:
     make test
 
 `make sim BENCH=lambda CORNER=ss_cold` runs one bench at one corner while you design.
+`make sim BENCH=model` compares the real-number model with the transistors at 8 pF, and you need
+Icarus (iverilog and vvp) for it.
 `make rules` measures LU.b and the wide-metal spacing on the drawn core with the project's own
 checker (layout/rules), and `make rules-test` runs its tests; `make test` runs both.
 
