@@ -8,7 +8,10 @@ JOBS ?= 8
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all convert sim test unit layout picture signoff pending clean rules rules-test leads crossings
+.PHONY: all convert sim test unit layout picture signoff pending clean rules rules-test leads crossings model-sweep model-counts
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_PARAMS := $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/model.params)
+MODEL_INPUTS := cells/cesta_model.sv benches/model/run.tcl benches/model/measure.tcl benches/model/period_tb.sv $(wildcard cells/*.spice benches/model/*.sp benches/include/*.sp)
 
 all: test
 
@@ -29,6 +32,7 @@ unit:
 	@mkdir -p build
 	set -o pipefail; tclsh tests/post_test.tcl | tee build/unit.log
 	set -o pipefail; tclsh tests/seq_test.tcl | tee build/seq_test.log
+	set -o pipefail; tclsh tests/model_test.tcl | tee build/model_test.log
 
 # Draw cesta_core and write its GDS in a fresh Magic run
 # Magic writes the rppd without EXTBlock (111/0), which the kit's LVS needs, so extblock.py adds it.
@@ -64,8 +68,8 @@ test: unit rules-test
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	echo "rules and sign-off exit status $$status"; \
-	cat build/unit.log build/seq_test.log build/rules_test.log | awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
-	    END { if (n != 3) { print "test counts missing"; exit 1 } print p " passed, " f " failed" }' || status=1; \
+	cat build/unit.log build/seq_test.log build/model_test.log build/rules_test.log | awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
+	    END { if (n != 4) { print "test counts missing"; exit 1 } print p " passed, " f " failed" }' || status=1; \
 	exit $$status
 
 # Test the latch-up and wide-metal spacing checker on generated layouts
@@ -109,6 +113,23 @@ crossings: layout
 	        tclsh benches/post/record.tcl $$figures build/crossings/$$group/spec/$$bench doc/crossings.md || exit 1; \
 	    done; \
 	done
+
+# Run the model bench at one corner for its parameter file, outside CI
+# A run that fails leaves no parameter file and its log names the reason.
+build/model/%/model.params: build/layout/cesta_core.gds $(MODEL_INPUTS)
+	rm -rf build/model/$* build/model/$*-run
+	mkdir -p build/model/$*
+	-signoff sim $(CONFIG) model --corner $* --out build/model/$*-run > build/model/$*.log 2>&1
+	-cp build/model/$*-run/spec/model/$*/model.params $@
+
+# Sweep the three-signal reading from 1 to 16 pF with the model at every corner
+model-sweep: $(MODEL_PARAMS)
+	tclsh benches/model/records.tcl sweep doc/model_records.md build/model $(MODEL_CORNERS)
+	tclsh benches/model/plot.tcl build/model/sweep_points.txt doc/model_sweep.png
+
+# Count an 8 pF sensor over 16 to 1024 periods and work out the frame rate at every corner
+model-counts: $(MODEL_PARAMS)
+	tclsh benches/model/records.tcl counts doc/model_records.md build/model $(MODEL_CORNERS)
 
 clean:
 	rm -rf build spec
