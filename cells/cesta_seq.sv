@@ -32,9 +32,10 @@ module cesta_seq #(
     logic [1:0] mode_sync;
     logic       osc_edge;
 
+    // Reset the osc stages high so that an osc already high at release is not taken for an edge
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            osc_sync  <= 3'b000;
+            osc_sync  <= 3'b111;
             mode_sync <= 2'b00;
         end else begin
             osc_sync  <= {osc_sync[1:0], osc};
