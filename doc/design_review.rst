@@ -66,8 +66,8 @@ that the bench prints at every corner.
      - major
      - Phases sized from ss_cold with start-up and 20% margin. The measurement fails a phase with
        fewer than four complete periods after two settling periods.
-     - ``periods_<phase>`` in every converter bench. model_agreement stays pending until the
-       model exists.
+     - ``periods_<phase>`` in every converter bench, and model_agreement (model bench) at every
+       corner, whose model takes the delay, trip and lag terms from block runs.
    * - DR8
      - One offset and reference shared by three sensors hides a static bus offset (1 to 6% at
        2 pF).
@@ -198,3 +198,12 @@ period. These cases came out of that split and changed the plan to C_INT 8 pF an
        for every transfer-tail load.
      - stab_ctl, stab_core and stab_int at every corner and in ``make crossings``;
        ``hold_margin_mv_<phase>`` and ``x_at_trip_mv_<phase>`` in ratio.
+   * - DR21
+     - The sequencer's first offset phase after reset counted from the third OSC edge, while
+       the converter's periods were still settling after power-up (313, 303, 304.18 and
+       304.38 ns, then 304.24 ns at tt). The test-mode ratio read 0.4954 at tt, against 0.5001
+       with settled phases.
+     - serious
+     - The first phase after reset skips six more periods (WARMUP in cesta_seq).
+     - testmode, whose selects come from cesta_seq through d_cosim, at every corner and over
+       mismatch; the seq bench checks the edges each phase spans.
