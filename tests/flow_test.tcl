@@ -1,38 +1,10 @@
 # Tests of the flow bench's log reading
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests check.tcl]
 source [file join $root flow run.tcl]
 set cases [file join $root tests cases]
 
-set passed 0
-set failed 0
-
-# Record one case
-proc check {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        incr failed
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
-
-proc expect_equal {value expected} {
-    if {$value ne $expected} {
-        error "got '$value', expected '$expected'"
-    }
-}
-
-proc expect_error {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error, expected one matching $pattern"
-    }
-    if {![string match $pattern $message]} {
-        error "error '$message' does not match $pattern"
-    }
-}
 
 # Run the bench on the stand-in makefile and return its exit status and output
 proc run_stub {finish_status} {

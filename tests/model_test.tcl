@@ -1,42 +1,14 @@
 # Tests of the model bench measurements and the model
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests check.tcl]
 source [file join $root benches model measure.tcl]
 
-set passed 0
-set failed 0
 set cases [file join $root tests cases]
 set work [file join $root build tests model]
 source [file join $root benches model records.tcl]
 file delete -force $work
 file mkdir $work
-
-# Record one case
-proc check {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        incr failed
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
-
-proc expect_near {value expected tolerance} {
-    if {abs($value - $expected) > $tolerance} {
-        error "got $value, expected $expected within $tolerance"
-    }
-}
-
-proc expect_error {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error, expected one matching $pattern"
-    }
-    if {![string match $pattern $message]} {
-        error "error '$message' does not match $pattern"
-    }
-}
 
 # Run the model on a parameter file and return its rising edges
 proc model_edges {params select periods {extra {}}} {

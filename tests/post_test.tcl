@@ -1,40 +1,10 @@
 # Tests of the bench measurement scripts
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests check.tcl]
 source [file join $root benches post periods.tcl]
 source [file join $root tests cases make_waves.tcl]
 
-set passed 0
-set failed 0
-set misses {}
-
-# Record one case
-proc check {name script} {
-    global passed failed misses
-    if {[catch {uplevel 1 $script} message]} {
-        incr failed
-        lappend misses "$name: $message"
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
-
-proc expect_near {value expected tolerance} {
-    if {abs($value - $expected) > $tolerance} {
-        error "got $value, expected $expected within $tolerance"
-    }
-}
-
-proc expect_error {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error, expected one matching $pattern"
-    }
-    if {![string match $pattern $message]} {
-        error "error '$message' does not match $pattern"
-    }
-}
 
 # Run the report and return its figures as a dict
 proc report_figures {bench folder} {

@@ -1,6 +1,7 @@
 # Tests of the latch-up and wide-metal spacing check
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests check.tcl]
 source [file join $root tests gds_writer.tcl]
 
 set checker [file join $root layout rules check_rules.tcl]
@@ -8,21 +9,7 @@ set work [file join $root build tests rules]
 file delete -force $work
 file mkdir $work
 
-set passed 0
-set failed 0
 set started [clock milliseconds]
-
-# Record one case
-proc check {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        incr failed
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
 
 # Run the checker and return its exit status and output
 proc run_checker {arguments} {

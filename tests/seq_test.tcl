@@ -1,39 +1,9 @@
 # Tests of the sequencer bench runner
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests check.tcl]
 source [file join $root benches seq results.tcl]
 
-set passed 0
-set failed 0
-set misses {}
-
-# Record one case
-proc check {name script} {
-    global passed failed misses
-    if {[catch {uplevel 1 $script} message]} {
-        incr failed
-        lappend misses "$name: $message"
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
-
-proc expect_equal {value expected} {
-    if {$value != $expected} {
-        error "got $value, expected $expected"
-    }
-}
-
-proc expect_error {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error, expected one matching $pattern"
-    }
-    if {![string match $pattern $message]} {
-        error "error '$message' does not match $pattern"
-    }
-}
 
 proc read_case {name} {
     set handle [open [file join $::root tests cases $name]]
