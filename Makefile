@@ -8,7 +8,7 @@ JOBS ?= 8
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all convert sim test unit layout picture signoff pending clean rules rules-test leads crossings model-sweep model-counts
+.PHONY: all convert sim test unit layout picture plots signoff pending clean rules rules-test leads crossings model-sweep model-counts
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_PARAMS := $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/model.params)
 MODEL_INPUTS := cells/cesta_model.sv benches/model/run.tcl benches/model/measure.tcl benches/model/period_tb.sv $(wildcard cells/*.spice benches/model/*.sp benches/include/*.sp)
@@ -46,6 +46,12 @@ build/layout/cesta_core.gds: layout/cesta_core.tcl layout/extblock.py
 	grep '^cesta_core:' build/layout/draw.log
 	cd build/layout && printf 'load cesta_core\ngds write cesta_core\nquit -noprompt\n' | $(MAGIC) > gds.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# Draw the datasheet charts from a sign-off run (SPEC), naming the run (RUN)
+SPEC ?= build/signoff/cesta_cap/spec
+RUN ?= sign-off run
+plots:
+	tclsh doc/plots/plots.tcl $(SPEC) doc/plots "$(RUN)"
 
 # Draw the layout picture for the documentation
 picture: build/layout/cesta_core.gds

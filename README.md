@@ -183,7 +183,19 @@ one pin. A phase whose OSC stops ends after 1024 clock cycles with the count 655
 never hangs. doc/sequencer.md gives the frame and the serial format. The seq bench
 (benches/seq) runs it around the real-number model in Icarus and prints the failed checks and
 the unknown outputs after reset, and tests/faults/seq_window_one_period_late.patch is its
-planted fault.
+planted fault. The first phase after a reset skips six periods more than the others, because
+the converter's periods settle for about six periods after power-up.
+
+The sequencer also acts in a transistor run. The testmode bench drives the selects of cesta_top
+from cesta_seq in Icarus through ngspice's d_cosim, with a count of four periods
+(benches/frame/testmode_frame.sv), and ends the run when the fourth phase begins. It prints the
+sequencer's counts (count_offset, count_reference, count_test) and the ratio from them
+(m_test_counts) beside the figures from the crossing times. Four periods of 10 ns counts
+resolve M to about 1%, so the row judges m_test from the crossing times.
+
+The flow bench (flow/run.tcl) runs cesta_seq through the kit's stock OpenROAD flow with slow and
+fast corners and a 5% derate, and reads the slacks, the route and antenna violations and the
+cell count from the routed design. doc/datasheet.md gives its figures.
 
 ## Real-number model
 
@@ -270,8 +282,9 @@ benches/model/plot.tcl, because $PYTHON_EXE has no matplotlib on this machine.
 
 ## Using it
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice, Icarus Verilog, Tcl, make, Magic, KLayout
-and its Python module ($PYTHON_EXE), netgen and `signoff`, the project's
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice with its Icarus module for d_cosim
+(ivlng), Icarus Verilog, Yosys with read_slang, OpenROAD with the stock flow under $FLOW_HOME,
+Tcl, make, Magic, KLayout and its Python module ($PYTHON_EXE), netgen and `signoff`, the project's
 sign-off tool, which runs the benches at every corner and holds each figure to the
 specification. Only a run whose last line is SIGNOFF PASS is signed off. Until then the run ends
 SIGNOFF OPEN and the items still open are in signoff/pending, which `make test` prints.
@@ -279,7 +292,12 @@ SIGNOFF OPEN and the items still open are in signoff/pending, which `make test` 
 The converter benches simulate the extracted core, so `make convert`, `make sim` and `make test`
 draw it first.
 
-Read a 12 pF sensor at typical, with the three periods and the reading printed:
+The datasheet (doc/datasheet.md) describes the IP for integration: ports, operation, timing,
+the specification table with each figure's view and run, the sensor and lead limits, and the
+plots. `make plots SPEC=build/signoff/cesta_cap/spec RUN="..."` redraws its charts from a
+sign-off run, with ImageMagick.
+
+Read a 12 pF sensor at typical, with the three periods, the ratio and the reading printed:
 
     make convert
 
@@ -290,6 +308,8 @@ Run the measurement tests and the whole sign-off, then print the open items:
 `make sim BENCH=lambda CORNER=ss_cold` runs one bench at one corner while you design.
 `make sim BENCH=model` compares the real-number model with the transistors at 8 pF, and you need
 Icarus (iverilog and vvp) for it.
+`make sim BENCH=seq` runs the sequencer's own bench and `make sim BENCH=flow` takes the
+sequencer through the stock OpenROAD flow (about two minutes on four cores).
 `make rules` measures LU.b and the wide-metal spacing on the drawn core with the project's own
 checker (layout/rules), and `make rules-test` runs its tests; `make test` runs both.
 
@@ -305,9 +325,10 @@ redraws doc/cesta_core_layout.png from the GDS.
 
 | path | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and the SystemVerilog sequencer |
+| cells/ | one SPICE subcircuit a block, the SystemVerilog sequencer and the real-number model |
 | layout/ | the Magic script that draws cesta_core, the GDS patch for the rppd, the picture script and the LU.b and wide-metal checker |
-| benches/ | the ngspice decks, the sequencer bench in Icarus, their shared harness, the period measurement and run records (Tcl), the crossings corners |
+| benches/ | the ngspice decks, the sequencer bench in Icarus, the test-mode frame for d_cosim, the model bench, their shared harness, the period measurement and run records (Tcl), the crossings corners |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | tests of the measurement scripts, their inputs and the planted faults |
-| doc/ | the design review table, the design notes, the sequencer's guide, the lead sweep and crossings records, the layout picture |
+| flow/ | the stock OpenROAD flow settings, constraints and script for the sequencer |
+| doc/ | the datasheet and its charts (plots/), the design review table, the design notes, the sequencer's guide, the model, lead sweep and crossings records, the layout picture |

@@ -71,7 +71,10 @@ both values. You should discard a frame that holds a flagged count.
 
 rst_n clears every register at once, without the clock. The selects and sdo go low while rst_n
 is low, so the converter sits in its offset phase. A frame that was being counted or shifted is
-dropped. When rst_n rises, a new frame starts with the offset phase.
+dropped. When rst_n rises, a new frame starts with the offset phase. That first phase discards WARMUP (6)
+periods more than the others, because the converter's periods are still settling for about six
+periods after power-up (at tt the offset period read 313, 303, 304.18 and 304.38 ns before it
+held at 304.24 ns, and a test-mode ratio counted from the third edge read 0.4954).
 
 ## Parameters
 
@@ -79,6 +82,7 @@ dropped. When rst_n rises, a new frame starts with the offset phase.
 |---|---|---|
 | PERIODS | 128 | OSC periods in each count window |
 | SKIP | 2 | whole periods discarded after the one in which the selects change |
+| WARMUP | 6 | periods discarded in addition in the first phase after reset |
 | TIMEOUT | 1024 | clk cycles without an OSC edge that end a phase with the flag |
 
 A transistor bench can set PERIODS to 4 for a short frame. PERIODS times the longest period,
@@ -90,7 +94,8 @@ the converter's 5 us start-up limit, so a running converter is never flagged.
 The seq bench runs cesta_seq around the real-number model cesta_model in Icarus, with the
 model's typical parameters and a 16 pF sensor. It decodes sdo from the pin and checks every
 count against 128 times the model's mean period over the count window, within one count, in
-both modes. It also checks that each phase spans 131 OSC edges, the partial period included. It
+both modes. It also checks that each phase spans 131 OSC edges, the partial period included, and 137 in
+the first phase after a reset. It
 also changes test_mode during a transfer, delays the selects into the model by a random part of
 its period, resets in mid-phase and in mid-transfer, and stops OSC (i_ref = 0) for one phase
 and for a whole frame, where each flagged phase must end 1024 to 1028 clk cycles after its last
