@@ -47,20 +47,19 @@ extracted core).
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` in a clean clone of commit 1c821e7 on
+Every figure below is from the sign-off run of `.ci/run` in a clean clone of commit 3f9710e on
 2026-12-24 (signoff/cesta_cap.toml), every row at tt, ss_cold and ff_hot, test_m_mismatch over
 four fixed-seed samples a corner. The converter benches simulate the drawn and extracted
 cesta_core with the other blocks on their schematics (transistors with junction areas and
-estimated wire loads), which signoff reports as "on the schematic". Worst is the figure at the
-corner named under Where. The sequencer and flow rows are not built yet, and two runs stopped
-with "timestep too small" (startup at ss_cold and one test-mode sample at tt); all of these are
-listed in signoff/pending. The model row came later and was not part of that run, so its figures
-are under Real-number model.
+estimated wire loads), which signoff reports as "on the schematic". The test-mode runs take
+their selects from cesta_seq through d_cosim. The run ended SIGNOFF OPEN, with 21 of 22 spec
+items passed. The one open item is start-up at ss_cold, whose run stopped with "timestep too
+small" and is listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|
 | 12 pF sensor read against the on-chip reference (function_tt, function) | 11.76 to 12.24 | 11.998 | 11.997 | 11.995 | pF | met |
-| start-up to the end of the fourth period | at most 5 | 1.008 | no value | 1.846 | us | pending, ss_cold run stopped |
+| start-up to the end of the fourth period | at most 5 | 1.008 | no value | 1.846 | us | open, ss_cold run stopped |
 | integrator output from its reference, 16 pF | at most 0.35 | 0.238 | 0.208 | 0.280 | V | met |
 | full-scale period, 16 pF | at most 2.5 (stretch 1.5) | 0.720 | 0.773 | 0.689 | us | met, stretch met |
 | analog power at the full-scale rate | at most 0.36 | 0.304 | | | mW | met (tt only) |
@@ -68,15 +67,24 @@ are under Real-number model.
 | ratio error at 2 pF | -1 to 1 | 0.011 | -0.079 | 0.058 | % | met |
 | ratio error at 8 pF | -1 to 1 | 0.004 | -0.023 | 0.012 | % | met |
 | ratio error at 16 pF | -1 to 1 | -0.069 | -0.049 | -0.134 | % | met |
-| test-mode ratio M of C_TEST | 0.49 to 0.51 | 0.50002 | 0.50004 | 0.50076 | | met |
-| the same over fixed-seed mismatch | 0.49 to 0.51 | 0.50010 to 0.50016, sample 3 no value | 0.50004 to 0.50014 | 0.50051 to 0.50131 | | pending, one run stopped |
+| test-mode ratio M of C_TEST | 0.49 to 0.51 | 0.50006 | 0.50004 | 0.50073 | | met |
+| the same over fixed-seed mismatch | 0.49 to 0.51 | 0.50004 to 0.50016 | 0.50002 to 0.50014 | 0.50050 to 0.50132 | | met |
 | integrator op-amp phase margin | at least 55 | 66.7 | 68.5 | 64.0 | deg | met |
 | control-loop phase margin | at least 45 | 63.4 | 65.2 | 59.1 | deg | met |
 | control-loop phase margin, extracted core alone (signoff/cesta_core.toml) | at least 45 | 60.0 | 61.2 | 56.0 | deg | met |
+| model period against the transistors at 8 pF | -2 to 2 | -0.135 | -0.070 | -0.324 | % | met |
+| sequencer bench failures, unknown outputs after reset | 0 | 0 and 0 | | | | met |
+| routed sequencer setup slack, slow and fast, 5% derate | at least 0 | 1.671 and 1.867 | | | ns | met |
+| routed sequencer hold slack, slow and fast, 5% derate | at least 0 | 0.368 and 0.124 | | | ns | met |
+| routed sequencer route and antenna violations | 0 | 0 | | | | met |
 
-The planted circuit fault (the PMOS half of the sensor select on the wrong gate) and the planted
-layout fault (the op-amp input gates swapped) were both caught in that run, and cesta_core ended
-SIGNOFF PASS. The sign-off spec check took 2394 s and the whole `.ci/run` 48 minutes on 8 cores.
+The three planted faults of signoff/cesta_cap.toml were caught in that run: the PMOS half of
+the sensor select on the wrong gate (function_tt), the short VRST tap drawn ten times too long,
+which moves the model's V_CM and VRST (ratio_2p), and a count window that closes one period late
+in cesta_seq (sequencer_bench). The planted layout fault of signoff/cesta_core.toml (the op-amp
+input gates swapped) was caught by LVS, and cesta_core ended SIGNOFF PASS. The spec check took
+2521 s and the faults 1003 s, and the whole `.ci/run` took 59 minutes on 8 cores, against the
+30 minutes it should take. The test-mode runs, 15 of about 40, take the largest share.
 
 ## Drawn core
 
@@ -171,8 +179,10 @@ resistors and capacitors at ff_hot. The convert run at ss_cold with 1.32 V stopp
 Earlier versions stopped in about a third of the whole-circuit runs with "timestep too small" as
 the comparator switched. The main cause was a Newton step that diverged at a floating node inside
 the kit's latch in the phase logic; the phase logic now has its own latch (doc/design_notes.md,
-Simulator stops). A few runs still stop: two of about 30 in the sign-off run and two of 28 in the
-lead sweep and crossings, and their rows are listed in signoff/pending.
+Simulator stops). A few runs still stop: one of about 35 in the sign-off run of 3f9710e
+(start-up at ss_cold) and two of 28 in the lead sweep and crossings, and their rows are listed
+in signoff/pending. A stop that can be reproduced at a looser tolerance showed Newton steps far
+outside the rails in the kit's logic cells, which the kit's transistor model does not limit.
 
 ## Sequencer
 
