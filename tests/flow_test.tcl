@@ -5,7 +5,6 @@ source [file join $root tests check.tcl]
 source [file join $root flow run.tcl]
 set cases [file join $root tests cases]
 
-
 # Run the bench on the stand-in makefile and return its exit status and output
 proc run_stub {finish_status} {
     set work [file join $::root build tests flow stub$finish_status]

@@ -5,7 +5,6 @@ source [file join $root tests check.tcl]
 source [file join $root benches post periods.tcl]
 source [file join $root tests cases make_waves.tcl]
 
-
 # Run the report and return its figures as a dict
 proc report_figures {bench folder} {
     set handle [open |[list tclsh [file join $::root benches post periods.tcl] $bench] r]

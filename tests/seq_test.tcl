@@ -4,7 +4,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests check.tcl]
 source [file join $root benches seq results.tcl]
 
-
 proc read_case {name} {
     set handle [open [file join $::root tests cases $name]]
     set text [read $handle]
