@@ -34,19 +34,27 @@ xcblank BD VSS cap_cmim w=11.5u l=11.5u
 xbrest PBL BD VDD VSS sg13g2_dlygate4sd3_1
 xen EN PB PBL VDD VSS sg13g2_xnor2_1
 
-* delay line, d is four cells of about 0.36 ns
-xd1a N1A PB VDD VSS sg13g2_dlygate4sd3_1
-xd1b N1B N1A VDD VSS sg13g2_dlygate4sd3_1
-xd1c N1C N1B VDD VSS sg13g2_dlygate4sd3_1
-xd1d P1 N1C VDD VSS sg13g2_dlygate4sd3_1
-xd2a N2A P1 VDD VSS sg13g2_dlygate4sd3_1
-xd2b N2B N2A VDD VSS sg13g2_dlygate4sd3_1
-xd2c N2C N2B VDD VSS sg13g2_dlygate4sd3_1
-xd2d P2 N2C VDD VSS sg13g2_dlygate4sd3_1
-xd3a N3A P2 VDD VSS sg13g2_dlygate4sd3_1
-xd3b N3B N3A VDD VSS sg13g2_dlygate4sd3_1
-xd3c N3C N3B VDD VSS sg13g2_dlygate4sd3_1
-xd3d P3 N3C VDD VSS sg13g2_dlygate4sd3_1
+* delay line, three taps of d each
+* Each tap is an RC and two inverters in place of four kit delay cells (32 transistors): an
+* eighth of the transistors and of their switching charge, and about a third less simulator time
+* in the whole-circuit runs (convert, first 2 us, at each corner). 30 um of 0.5 um rppd (about
+* 16 kohm) into an 8.2 um square MIM capacitor (about 100 fF) gives d of 1.55 ns rising and
+* 1.49 ns falling at tt, 2.24 and 2.15 ns at ss_cold, 1.19 and 1.17 ns at ff_hot, where the kit
+* cells gave 1.42 to 1.49, 1.84 to 1.99 and 1.23 to 1.26 ns. Only the order of P, P1, P2 and P3
+* matters to the switches.
+xr1 PB T1R VSS rppd w=0.5u l=30u b=0
+xc1 T1R VSS cap_cmim w=8.2u l=8.2u
+* small first inverter on the slow RC edge, then the drive for the tap's loads
+xi1a T1B T1R VDD VSS sg13g2_inv_1
+xi1b P1 T1B VDD VSS sg13g2_inv_2
+xr2 P1 T2R VSS rppd w=0.5u l=30u b=0
+xc2 T2R VSS cap_cmim w=8.2u l=8.2u
+xi2a T2B T2R VDD VSS sg13g2_inv_1
+xi2b P2 T2B VDD VSS sg13g2_inv_2
+xr3 P2 T3R VSS rppd w=0.5u l=30u b=0
+xc3 T3R VSS cap_cmim w=8.2u l=8.2u
+xi3a T3B T3R VDD VSS sg13g2_inv_1
+xi3b P3 T3B VDD VSS sg13g2_inv_2
 
 * S3, on while P and P1
 xs3n S3N PB P1 VDD VSS sg13g2_nand2_1
@@ -108,6 +116,9 @@ cwen EN VSS 1f
 cwp1 P1 VSS 3f
 cwp2 P2 VSS 3f
 cwp3 P3 VSS 2f
+cwt1b T1B VSS 1f
+cwt2b T2B VSS 1f
+cwt3b T3B VSS 1f
 cws3n S3N VSS 1f
 cwrstx RSTX VSS 1f
 cwreln RELN VSS 1f

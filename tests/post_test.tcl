@@ -144,9 +144,18 @@ check record_reads_figures_and_stops {
 
 puts "post: bad inputs"
 check too_few_periods_fail {
-    set table [wave::read_table [file join $work short.txt]]
+    set table [wave::read_table [file join $work shorter.txt]]
     set phases [periods::measure $table 1.2]
-    expect_error {periods::period $phases sensor} "*fewer than four*"
+    expect_error {periods::period $phases sensor} "*had 1 complete periods after settling, fewer than 2"
+}
+check full_scale_needs_four_periods {
+    # two complete periods serve the converter bench, not the full-scale period
+    set table [wave::read_table [file join $work short.txt]]
+    set phases [periods::measure $table 1.2 convert]
+    expect_near [periods::period $phases sensor] 400e-9 1e-12
+    set phases [periods::measure $table 1.2 fullscale]
+    expect_error {periods::period $phases sensor} "*had 2 complete periods after settling, fewer than 4"
+    expect_near [periods::period $phases reference] 300e-9 1e-12
 }
 check garbled_value_fails {
     expect_error {wave::read_table [file join $root tests cases garbled_wave.txt]} "*no number*"

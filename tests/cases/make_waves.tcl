@@ -44,11 +44,17 @@ proc write_cases {folder} {
         {010 300e-9 8 50e-9 3e-9}
         {100 400e-9 8 60e-9 4e-9}
     }
-    # only three complete periods after settling in the sensor phase
+    # two complete periods after settling in the sensor phase (its first edge is the select change's)
     write_wave [file join $folder short.txt] 1.2 {
         {000 100e-9 8 30e-9 0}
         {010 300e-9 8 30e-9 0}
         {100 400e-9 6 30e-9 0}
+    }
+    # only one complete period after settling in the sensor phase
+    write_wave [file join $folder shorter.txt] 1.2 {
+        {000 100e-9 8 30e-9 0}
+        {010 300e-9 8 30e-9 0}
+        {100 400e-9 5 30e-9 0}
     }
 }
 

@@ -177,12 +177,16 @@ resistors and capacitors at ff_hot. The convert run at ss_cold with 1.32 V stopp
 ## Simulator stops
 
 Earlier versions stopped in about a third of the whole-circuit runs with "timestep too small" as
-the comparator switched. The main cause was a Newton step that diverged at a floating node inside
-the kit's latch in the phase logic; the phase logic now has its own latch (doc/design_notes.md,
-Simulator stops). A few runs still stop: one of about 35 in the sign-off run of 3f9710e
-(start-up at ss_cold) and two of 28 in the lead sweep and crossings, and their rows are listed
-in signoff/pending. A stop that can be reproduced at a looser tolerance showed Newton steps far
-outside the rails in the kit's logic cells, which the kit's transistor model does not limit.
+the comparator switched. A Newton iterate far outside the rails reached a junction of the kit's
+transistor model, which has no voltage limiting, and gave a NaN, and every retry at a smaller
+step seems to start again from that iterate, which ngspice's public OSDI source suggests but
+which was not confirmed here (doc/design_notes.md, Simulator stops). The phase logic
+got its own latch, and later RC taps in place of the kit's delay cells, and the stops became
+rare but did not go away: in the runs before the sign-off run below, one run of about 30 stopped
+with either solver, each time a different one. The ratio bench uses the KLU solver and the other
+benches the default sparse solver, the choice with which every sign-off run went through. Any
+change to a converter cell or bench draws again, so all its runs are repeated before it is
+committed.
 
 ## Sequencer
 
@@ -197,11 +201,11 @@ planted fault. The first phase after a reset skips six periods more than the oth
 the converter's periods settle for about six periods after power-up.
 
 The sequencer also acts in a transistor run. The testmode bench drives the selects of cesta_top
-from cesta_seq in Icarus through ngspice's d_cosim, with a count of four periods
+from cesta_seq in Icarus through ngspice's d_cosim, with a count of two periods
 (benches/frame/testmode_frame.sv), and ends the run when the fourth phase begins. It prints the
 sequencer's counts (count_offset, count_reference, count_test) and the ratio from them
-(m_test_counts) beside the figures from the crossing times. Four periods of 10 ns counts
-resolve M to about 1%, so the row judges m_test from the crossing times.
+(m_test_counts) beside the figures from the crossing times. Two periods of 10 ns counts
+resolve M to about 2%, so the row judges m_test from the crossing times.
 
 The flow bench (flow/run.tcl) runs cesta_seq through the kit's stock OpenROAD flow with slow and
 fast corners and a 5% derate, and reads the slacks, the route and antenna violations and the

@@ -164,6 +164,27 @@ at tt unless an entry names another view or corner.
   still stop at reltol 1e-4 are taken to be the same mechanism, which is not proven for them.
   Own gates in place of the remaining kit cells, as was done for the latch, are the next step;
   they were not tried, because every converter run would then have to be repeated.
+- As a test of that step, a copy of the start-up deck at ss_cold was given 1 fF of wire estimate
+  on every node inside the kit cells (their SPICE has none). It ran through and measured
+  2.234 us, where the product's run stops at 3.93 us. The same capacitors did not cure the two
+  reproducible stops: convert at tt with reltol 3e-4 stopped at 0.527 us and the test-mode deck
+  with reltol 1e-3 at 0.232 us. Node capacitance alone does not keep the Newton steps in range,
+  and the start-up figure from the copy is not the product's.
+- With the delay line of three RC taps (Simulation time, below), those three reproducible stops
+  ran through: convert at tt with reltol 3e-4 and with a 2 ns step limit, and the test-mode
+  deck with reltol 1e-3, each with either solver. Start-up at ss_cold ran through as well
+  (2.196 us). The ratio bench at ff_hot then stopped at 0.648 us. Run with the instrumented
+  model, one Newton iterate put most nodes of the phase logic at hundreds of volts at once (the
+  gate of S2's driver at -1398 V), and every later retry started from there. itl4 of 40 and a
+  pivot ratio of 1e-2 stopped at the same time; KLU and trapezoidal integration ran through.
+  With KLU in every converter bench, the test-mode run at tt, mismatch sample 3, stopped at
+  1.43 us instead, so KLU is a different draw, not a cure. The ratio bench uses KLU and the
+  others the sparse solver, the choice with which every run went through. A likely reason why a diverged iterate is fatal: ngspice's
+  OSDI load, as read in ngspice's public source (not in this build), evaluates every OSDI
+  device at the previous iterate (CKTrhsOld) also after a rejected step, with no prediction from
+  the accepted states as the built-in devices make, so a retry at a smaller step starts from
+  the diverged iterate. That fits the NaN on every retry down to 6e-22 s; it was not confirmed
+  here.
 
 ## Sequencer in the transistor runs
 
@@ -182,3 +203,33 @@ at tt unless an entry names another view or corner.
 - Ending the test-mode run when the fourth phase begins (`stop when` on that select) shortened
   it from 12.5 us to 10.4 to 11.0 us at tt, 11.8 to 12.5 us at ss_cold and 9.4 to 9.8 us at
   ff_hot.
+
+## Simulation time
+
+- The sign-off run of 3f9710e took 59 minutes on 8 cores, against 30: the spec check 2521 s and
+  the faults 1003 s. Of about 19,100 core-seconds in the spec check, the 15 test-mode runs took
+  10,900. perf on convert at tt put 64% of the time in the kit's PSP model evaluation and 16% in
+  the maths library under it; the sparse solve was under 7%. Three causes were found and fixed.
+- ngspice lowers the transient tolerance trtol from 7 to 1 in a deck with XSPICE devices
+  ("Reducing trtol to 1 for xspice 'A' devices"), so the test-mode deck, which holds the d_cosim
+  sequencer, took 29,602 time points in its first 3 us at tt against 16,370 in the convert deck
+  with the same circuit (240 s against 130 s). `set xtrtol=7` in the test-mode deck gives it the
+  converter benches' tolerance: the whole test-mode run at tt took 457 s instead of 804 s, and
+  m_test read 0.500036 against 0.500056.
+- The phase logic's delay line was twelve kit delay cells, 96 transistors of the 428 in the
+  converter, with long-channel inner stages. Three taps of an RC and two inverters took the first
+  2 us of convert in 64, 54 and 77 s at tt, ss_cold and ff_hot against 100, 84 and 113 s, with
+  18% fewer Newton iterations; the delays are in the cell's comments.
+- The converter benches held each phase for 8 to 10 periods, sized at ss_cold for a mean of four.
+  After a select change the periods settle within 0.1 ns in two periods (convert at tt: 512.966
+  then 512.986 ns in the reference phase, 616.403 then 616.479 ns in the sensor phase), so the
+  benches now average two periods after the two skipped ones (four in the full-scale sensor
+  phase, which the specification states as a mean of four), and the reference and sensor
+  phases are shorter: convert 14.4 to 11.3 us, ratio 11.9 to 9.8 us, fullscale 15.3 to 13.6 us,
+  lambda 20 to 15.5 us. The test-mode frame counts two periods instead of four.
+- Not taken: a 1 ns step limit saved 7% on convert at tt (463 s against 498 s); 2 ns, and
+  reltol 3e-4 with 0.5 ns, stopped convert at tt with "timestep too small" at 1.40 and 1.19 us.
+- The model fault's short VRST tap drawn ten times too long read 12.210 pF at tt, inside
+  function_tt, and was caught only by ratio_2p, whose three runs take two rounds on the two
+  cores that each fault gets. Drawn 24 um like the ladder's other segments, it reads 12.393 pF
+  and function_tt catches it with one run (`signoff sim` of convert at tt on patched copies).
