@@ -174,7 +174,10 @@ period. These cases came out of that split and changed the plan to C_INT 8 pF an
      - major
      - The stop was a diverging Newton step at a floating node of the kit's latch while the
        comparator switched, which the transistor model turned into a NaN. The phase logic has
-       its own latch with every node driven. The 0.5 ns step limit is kept for speed.
+       its own latch with every node driven, and RC taps in place of the kit's delay cells.
+       The ratio bench runs on KLU, the others on the sparse solver, the choice with which
+       every run went through; the stops are rarer but not cured. The 0.5 ns step limit is
+       kept for speed.
      - Every converter deck at every corner in CI.
    * - DR18
      - C_OFF driven through 18 kohm is still moving when the shortest (offset) transfer trips.

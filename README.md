@@ -47,44 +47,44 @@ extracted core).
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` in a clean clone of commit 3f9710e on
+Every figure below is from the sign-off run of `.ci/run` in a clean clone of commit ce2b4ab on
 2026-12-24 (signoff/cesta_cap.toml), every row at tt, ss_cold and ff_hot, test_m_mismatch over
 four fixed-seed samples a corner. The converter benches simulate the drawn and extracted
 cesta_core with the other blocks on their schematics (transistors with junction areas and
 estimated wire loads), which signoff reports as "on the schematic". The test-mode runs take
-their selects from cesta_seq through d_cosim. The run ended SIGNOFF OPEN, with 21 of 22 spec
-items passed. The one open item is start-up at ss_cold, whose run stopped with "timestep too
-small" and is listed in signoff/pending.
+their selects from cesta_seq through d_cosim. The run ended SIGNOFF PASS, with 22 of 22 spec
+items passed and the three planted faults caught, and cesta_core ended SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|
 | 12 pF sensor read against the on-chip reference (function_tt, function) | 11.76 to 12.24 | 11.998 | 11.997 | 11.995 | pF | met |
-| start-up to the end of the fourth period | at most 5 | 1.008 | no value | 1.846 | us | open, ss_cold run stopped |
-| integrator output from its reference, 16 pF | at most 0.35 | 0.238 | 0.208 | 0.280 | V | met |
-| full-scale period, 16 pF | at most 2.5 (stretch 1.5) | 0.720 | 0.773 | 0.689 | us | met, stretch met |
+| start-up to the end of the fourth period | at most 5 | 1.391 | 2.196 | 1.843 | us | met |
+| integrator output from its reference, 16 pF | at most 0.35 | 0.237 | 0.206 | 0.281 | V | met |
+| full-scale period, 16 pF | at most 2.5 (stretch 1.5) | 0.721 | 0.774 | 0.689 | us | met, stretch met |
 | analog power at the full-scale rate | at most 0.36 | 0.304 | | | mW | met (tt only) |
-| nonlinearity lambda, extracted core | -0.5 to 0.5 (stretch 0.15) | 0.032 | 0.024 | 0.002 | % | met, stretch met |
-| ratio error at 2 pF | -1 to 1 | 0.011 | -0.079 | 0.058 | % | met |
-| ratio error at 8 pF | -1 to 1 | 0.004 | -0.023 | 0.012 | % | met |
-| ratio error at 16 pF | -1 to 1 | -0.069 | -0.049 | -0.134 | % | met |
-| test-mode ratio M of C_TEST | 0.49 to 0.51 | 0.50006 | 0.50004 | 0.50073 | | met |
-| the same over fixed-seed mismatch | 0.49 to 0.51 | 0.50004 to 0.50016 | 0.50002 to 0.50014 | 0.50050 to 0.50132 | | met |
+| nonlinearity lambda, extracted core | -0.5 to 0.5 (stretch 0.15) | 0.030 | 0.020 | -0.002 | % | met, stretch met |
+| ratio error at 2 pF | -1 to 1 | 0.010 | -0.059 | 0.067 | % | met |
+| ratio error at 8 pF | -1 to 1 | 0.008 | -0.019 | 0.010 | % | met |
+| ratio error at 16 pF | -1 to 1 | -0.069 | -0.054 | -0.131 | % | met |
+| test-mode ratio M of C_TEST | 0.49 to 0.51 | 0.50008 | 0.50008 | 0.50072 | | met |
+| the same over fixed-seed mismatch | 0.49 to 0.51 | 0.49998 to 0.50017 | 0.50002 to 0.50020 | 0.50045 to 0.50147 | | met |
 | integrator op-amp phase margin | at least 55 | 66.7 | 68.5 | 64.0 | deg | met |
 | control-loop phase margin | at least 45 | 63.4 | 65.2 | 59.1 | deg | met |
 | control-loop phase margin, extracted core alone (signoff/cesta_core.toml) | at least 45 | 60.0 | 61.2 | 56.0 | deg | met |
-| model period against the transistors at 8 pF | -2 to 2 | -0.135 | -0.070 | -0.324 | % | met |
+| model period against the transistors at 8 pF | -2 to 2 | -0.135 | -0.067 | -0.323 | % | met |
 | sequencer bench failures, unknown outputs after reset | 0 | 0 and 0 | | | | met |
 | routed sequencer setup slack, slow and fast, 5% derate | at least 0 | 1.671 and 1.867 | | | ns | met |
 | routed sequencer hold slack, slow and fast, 5% derate | at least 0 | 0.368 and 0.124 | | | ns | met |
 | routed sequencer route and antenna violations | 0 | 0 | | | | met |
 
 The three planted faults of signoff/cesta_cap.toml were caught in that run: the PMOS half of
-the sensor select on the wrong gate (function_tt), the short VRST tap drawn ten times too long,
-which moves the model's V_CM and VRST (ratio_2p), and a count window that closes one period late
-in cesta_seq (sequencer_bench). The planted layout fault of signoff/cesta_core.toml (the op-amp
-input gates swapped) was caught by LVS, and cesta_core ended SIGNOFF PASS. The spec check took
-2521 s and the faults 1003 s, and the whole `.ci/run` took 59 minutes on 8 cores, against the
-30 minutes it should take. The test-mode runs, 15 of about 40, take the largest share.
+the sensor select on the wrong gate (function_tt, 10.771 pF), the short VRST tap drawn 24 um
+long like the ladder's other segments, which moves the model's V_CM and VRST (function_tt,
+12.393 pF), and a count window that closes one period late in cesta_seq (sequencer_bench, 148
+failed checks). The planted layout fault of signoff/cesta_core.toml (the op-amp input gates
+swapped) was caught by LVS. The spec check took 1220 s and the faults 340 s, and the whole
+`.ci/run` took 1595 s (27 minutes) on 8 cores. The 15 test-mode runs took 3727 of about
+9,000 core-seconds.
 
 ## Drawn core
 
@@ -157,22 +157,20 @@ fails LVS.
 
 Each sensor pin is loaded in every bench with 3 pF to ground (pad, ESD, bond) and 100 ohm of lead.
 `make leads` runs fullscale at tt and ss_cold with 100, 250, 500 and 1000 ohm a lead and writes
-doc/leads.md. In its run at commit de94192 (schematic with the extracted core) ratio_16p read
--0.07, -0.18, -0.46 and -1.74% at tt and -0.05, -0.12 and -0.33% at ss_cold up to 500 ohm (the
-1000 ohm run at ss_cold stopped with "timestep too small"). The largest lead resistance per pin
-at which ratio_16p stays within 1% is therefore 500 ohm.
+doc/leads.md. In its run at commit ce2b4ab (schematic with the extracted core) ratio_16p read
+-0.07, -0.18, -0.46 and -1.73% at tt and -0.05, -0.12, -0.33 and -1.32% at ss_cold. The largest
+lead resistance per pin at which ratio_16p stays within 1% is therefore 500 ohm.
 
 ## Crossings
 
 `make crossings` runs the shortest bench of each block (convert, startup, stab_int, stab_ctl and
 the comparator's comp) once at ss_cold with 1.32 V, ff_hot with 1.08 V, ss_cold with fast
 resistors and capacitors and ff_hot with slow ones, and writes doc/crossings.md. In its run at
-commit de94192 (schematic with the extracted core) the 12 pF reading stayed within -0.23% in the
-three convert runs that finished, the integrator margin at 60.9 deg or more, the control-loop
-margin at 59.1 deg or more, the comparator delay at 2.7 ns or less with a hysteresis of 53 to
-71 mV, and start-up took at most 2.5 us. The control-loop crossover fell to 3.1 MHz with slow
-resistors and capacitors at ff_hot. The convert run at ss_cold with 1.32 V stopped with
-"timestep too small".
+commit ce2b4ab (schematic with the extracted core) every run finished: the 12 pF reading stayed
+within -0.23% to +0.03%, the integrator margin at 60.9 deg or more, the control-loop margin at
+59.1 deg or more, the comparator delay at 2.7 ns or less with a hysteresis of 53 to 71 mV, and
+start-up took at most 2.16 us. The control-loop crossover fell to 3.1 MHz with slow resistors
+and capacitors at ff_hot.
 
 ## Simulator stops
 
@@ -262,26 +260,29 @@ kit's models with the extracted core and the other blocks on their schematics:
 The transistor period is the mean of the last four periods, with two settling periods after
 1.2 us of start-up. The model runs without jitter for the comparison, because ngspice's devices
 are silent in a transient. The bench prints period_error_pct, the model against the transistors
-at 8 pF. It took about 3.5 minutes a corner on one core. `signoff sim` of the bench gave:
+at 8 pF. It took 185 to 225 s a corner on one core. The sign-off run of ce2b4ab gave:
 
 | Corner | Transistor period (ns) | Model period (ns) | Error (%) |
 |---|---|---|---|
-| tt | 512.45 | 511.76 | -0.135 |
-| ss_cold | 559.88 | 559.49 | -0.070 |
-| ff_hot | 480.86 | 479.30 | -0.324 |
+| tt | 512.74 | 512.05 | -0.135 |
+| ss_cold | 560.95 | 560.58 | -0.067 |
+| ff_hot | 480.70 | 479.15 | -0.323 |
 
-The terms were checked against the waveforms of the lambda bench at tt (8 pF sensor phase).
+The terms were checked against the waveforms of the lambda bench at tt (8 pF sensor phase), at
+commit 3f9710e, before the phase logic's delay line was changed.
 There V_INT at the comparator edges was 0.5351 V and 0.4610 V (timing run 0.5352 V and 0.4610 V),
 the lag was 6.8 mV in transfer and -4.2 mV in reset (core run 6.8 mV and -4.2 mV), and the lag's
 move was worth about 11 ns of the 203 ns reset. The model leaves out the summing node's own
 parasitic in the lag term (about 5% of a 0.1 pC term), the on-chip bus parasitic, the residue on
 X at the trip (about 0.02 mV) and a C_OFF edge that has not settled in a short transfer.
 
-The planted fault tests/faults/vrst_tap_length.patch draws the short VRST tap segment ten times
-too long. On a patched copy at tt the model bench read VRST 53.8 mV above V_CM and V_CM 20 mV
-low, and the model period moved from 511.76 to 496.39 ns, still within 0.16% of the transistors.
-The ratio bench then read ratio_2p at +5.65% (tt), +5.59% (ss_cold) and +5.77% (ff_hot), so
-ratio_2p catches it at every corner.
+The planted fault tests/faults/vrst_tap_length.patch draws the short VRST tap segment 24 um long
+instead of 1.35 um. On a patched copy at tt (`signoff sim` of the model bench, with the cells of
+ce2b4ab) the model bench read V_CM 0.4634 V instead of 0.4994 V and VRST 92 mV above it, and the
+model period moved from 512.05 to 484.40 ns, within 0.41% of the transistors. The convert bench
+then read 12.393 pF at tt, so function_tt catches it with one run. The same tap ten times too
+long read 12.210 pF, inside function_tt, and was caught only by ratio_2p (+5.6 to +5.8% at
+commit 3f9710e), whose three runs took twice as long in the fault check.
 
 ### Long records
 
@@ -290,7 +291,7 @@ file (build/model/CORNER/model.params, about 11 minutes for the three) and then 
 in Icarus. They write doc/model_records.md: the three-signal reading from 1 to 16 pF in 0.5 pF
 steps from 128-period counts, the count spread over 16 to 1024 periods and the frame rate. The
 reading stayed within 0.3% of the true value at every corner, which is count quantization and
-the estimated jitter. A normal frame of an 8 pF sensor takes 226 us at tt (4430 frames a
+the estimated jitter. A normal frame of an 8 pF sensor takes 226 us at tt (4429 frames a
 second). doc/model_sweep.png plots the reading error, drawn with ImageMagick by
 benches/model/plot.tcl, because $PYTHON_EXE has no matplotlib on this machine.
 

@@ -73,11 +73,11 @@ model with the parameters that its bench measured at each corner).
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| offset period | 304.3 | 347.1 | 272.1 | ns |
-| reference period (8 pF) | 513.0 | 581.8 | 460.6 | ns |
-| full-scale period (16 pF) | 720 | 773 | 689 | ns |
-| normal frame with an 8 pF sensor, model | 225.6 | 253.7 | 204.6 | us |
-| count of a 128-period window, 8 pF, model | 6551 | 7161 | 6135 | clk cycles |
+| offset period | 304.5 | 348.0 | 272.0 | ns |
+| reference period (8 pF) | 513.3 | 582.8 | 460.4 | ns |
+| full-scale period (16 pF) | 721 | 774 | 689 | ns |
+| normal frame with an 8 pF sensor, model | 225.8 | 254.3 | 204.6 | us |
+| mean count of a 128-period window, 8 pF, model | 6554 | 7175 | 6133 | clk cycles |
 
 A phase whose OSC shows no rising edge for 1024 clk cycles (10.24 us) ends with the count
 65535, and the frame goes on. The four counts are shifted out MSB first after a start bit, one
@@ -87,8 +87,8 @@ first frame is valid once the supply and IREF are up.
 
 ## Specification
 
-Every figure below is from the sign-off run of `.ci/run` in a clean clone of commit 3f9710e on
-2026-12-24 (signoff/cesta_cap.toml and signoff/cesta_core.toml, 59 minutes on 8 cores). The
+Every figure below is from the sign-off run of `.ci/run` in a clean clone of commit ce2b4ab on
+2026-12-24 (signoff/cesta_cap.toml and signoff/cesta_core.toml, 27 minutes on 8 cores). The
 corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, slow passives) and ff_hot (ff, 1.32 V,
 85 C, fast passives). View names where a figure comes from: the schematic with the drawn core
 extracted (extracted core), the extracted core alone, the model against the transistors, or
@@ -97,32 +97,31 @@ the sequencer's own bench and flow.
 | Row | Limit | tt | ss_cold | ff_hot | Unit | View | Status |
 |---|---|---|---|---|---|---|---|
 | 12 pF sensor reading | 11.76 to 12.24 | 11.998 | 11.997 | 11.995 | pF | extracted core | met |
-| start-up to the end of the fourth period | at most 5 | 1.008 | no value | 1.846 | us | extracted core | open, the ss_cold run stopped |
-| integrator output from its reference, 16 pF | at most 0.35 | 0.238 | 0.208 | 0.280 | V | extracted core | met |
-| full-scale period, 16 pF | at most 2.5 (stretch 1.5) | 0.720 | 0.773 | 0.689 | us | extracted core | met, stretch met |
+| start-up to the end of the fourth period | at most 5 | 1.391 | 2.196 | 1.843 | us | extracted core | met |
+| integrator output from its reference, 16 pF | at most 0.35 | 0.237 | 0.206 | 0.281 | V | extracted core | met |
+| full-scale period, 16 pF | at most 2.5 (stretch 1.5) | 0.721 | 0.774 | 0.689 | us | extracted core | met, stretch met |
 | analog power at the full-scale rate | at most 0.36 | 0.304 | | | mW | extracted core | met (tt only) |
-| nonlinearity lambda | -0.5 to 0.5 (stretch 0.15) | 0.032 | 0.024 | 0.002 | % | extracted core | met, stretch met |
-| ratio error at 2 pF | -1 to 1 | 0.011 | -0.079 | 0.058 | % | extracted core | met |
-| ratio error at 8 pF | -1 to 1 | 0.004 | -0.023 | 0.012 | % | extracted core | met |
-| ratio error at 16 pF | -1 to 1 | -0.069 | -0.049 | -0.134 | % | extracted core | met |
-| test-mode ratio M | 0.49 to 0.51 | 0.50006 | 0.50004 | 0.50073 | | extracted core, selects from cesta_seq | met |
-| the same, four fixed-seed mismatch samples a corner | 0.49 to 0.51 | 0.50004 to 0.50016 | 0.50002 to 0.50014 | 0.50050 to 0.50132 | | extracted core, selects from cesta_seq | met |
+| nonlinearity lambda | -0.5 to 0.5 (stretch 0.15) | 0.030 | 0.020 | -0.002 | % | extracted core | met, stretch met |
+| ratio error at 2 pF | -1 to 1 | 0.010 | -0.059 | 0.067 | % | extracted core | met |
+| ratio error at 8 pF | -1 to 1 | 0.008 | -0.019 | 0.010 | % | extracted core | met |
+| ratio error at 16 pF | -1 to 1 | -0.069 | -0.054 | -0.131 | % | extracted core | met |
+| test-mode ratio M | 0.49 to 0.51 | 0.50008 | 0.50008 | 0.50072 | | extracted core, selects from cesta_seq | met |
+| the same, four fixed-seed mismatch samples a corner | 0.49 to 0.51 | 0.49998 to 0.50017 | 0.50002 to 0.50020 | 0.50045 to 0.50147 | | extracted core, selects from cesta_seq | met |
 | integrator phase margin | at least 55 | 66.7 | 68.5 | 64.0 | deg | schematic op-amp | met |
 | control-loop phase margin | at least 45 | 63.4 | 65.2 | 59.1 | deg | schematic blocks | met |
 | control-loop phase margin, core alone | at least 45 | 60.0 | 61.2 | 56.0 | deg | extracted core | met |
-| model period against transistors, 8 pF | -2 to 2 | -0.135 | -0.070 | -0.324 | % | model | met |
+| model period against transistors, 8 pF | -2 to 2 | -0.135 | -0.067 | -0.323 | % | model | met |
 | sequencer bench failures | 0 | 0 | | | | Icarus, around the model | met |
 | unknown outputs after reset | 0 | 0 | | | | Icarus | met |
 | setup slack, slow and fast corner, 5% derate | at least 0 | 1.671 and 1.867 | | | ns | routed sequencer | met |
 | hold slack, slow and fast corner, 5% derate | at least 0 | 0.368 and 0.124 | | | ns | routed sequencer | met |
 | route and antenna violations | 0 | 0 | | | | routed sequencer | met |
 
-The start-up run at ss_cold stopped with "timestep too small" at 3.93 us, a simulator stop
-described in doc/design_notes.md, so that row stays open in signoff/pending. The start-up bench at
-ss_cold with 1.32 V (a crossing, doc/crossings.md) measured 2.48 us. In the same run the
-model's period at 8 pF was 511.76, 559.49 and 479.30 ns against 512.45, 559.88 and 480.86 ns on
-transistors. The sequencer counted 121, 206 and 164 clk cycles over four periods of the
-offset, reference and test phases at tt, which gives M = 0.506 at that resolution.
+Both configurations ended SIGNOFF PASS, with every row met at every corner and the four planted
+faults caught. In the same run the model's period at 8 pF was 512.05, 560.58 and 479.15 ns
+against 512.74, 560.95 and 480.70 ns on transistors. The sequencer counted 61, 102 and 82 clk
+cycles over two periods of the offset, reference and test phases at tt, which gives M = 0.512
+at that resolution.
 
 The converter draws 0.304 mW at tt at the full-scale rate (fullscale bench). The drawn core
 (op-amp, control OTA with M3, C_INT and C_OFF) covers 319.5 x 143.9 um (46,008 um2). The other
@@ -135,10 +134,9 @@ Each sensor pin must see no more than 3 pF to ground (pad, ESD, bond and lead) i
 below, and the benches load every pin with exactly that and 100 ohm of lead. The plate shorts
 discharge the sensor through both leads in every reset, so the lead resistance sets an error at
 16 pF. `make leads` swept fullscale at tt and ss_cold with 100, 250, 500 and
-1000 ohm a lead at commit de94192 (schematic with the extracted core, doc/leads.md). ratio_16p
-read -0.07, -0.18, -0.46 and -1.74% at tt and -0.05, -0.12 and -0.33% at ss_cold up to 500 ohm
-(the 1000 ohm run at ss_cold stopped). You should keep each lead at 500 ohm or less, which holds
-ratio_16p within 1%.
+1000 ohm a lead at commit ce2b4ab (schematic with the extracted core, doc/leads.md). ratio_16p
+read -0.07, -0.18, -0.46 and -1.73% at tt and -0.05, -0.12, -0.33 and -1.32% at ss_cold. You
+should keep each lead at 500 ohm or less, which holds ratio_16p within 1%.
 
 ## Plots
 

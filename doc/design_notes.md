@@ -233,3 +233,7 @@ at tt unless an entry names another view or corner.
   function_tt, and was caught only by ratio_2p, whose three runs take two rounds on the two
   cores that each fault gets. Drawn 24 um like the ladder's other segments, it reads 12.393 pF
   and function_tt catches it with one run (`signoff sim` of convert at tt on patched copies).
+- The sign-off run of ce2b4ab, in a clean clone with all of this, took 1595 s (27 minutes) on
+  8 cores: the spec check 1220 s and the faults 340 s. The converter runs took 8,348
+  core-seconds, 3727 of them the 15 test-mode runs, and the model bench 185 to 225 s a corner.
+  Every row was met at every corner and both configurations ended SIGNOFF PASS.
