@@ -179,12 +179,13 @@ at tt unless an entry names another view or corner.
   pivot ratio of 1e-2 stopped at the same time; KLU and trapezoidal integration ran through.
   With KLU in every converter bench, the test-mode run at tt, mismatch sample 3, stopped at
   1.43 us instead, so KLU is a different draw, not a cure. The ratio bench uses KLU and the
-  others the sparse solver, the choice with which every run went through. A likely reason why a diverged iterate is fatal: ngspice's
-  OSDI load, as read in ngspice's public source (not in this build), evaluates every OSDI
-  device at the previous iterate (CKTrhsOld) also after a rejected step, with no prediction from
-  the accepted states as the built-in devices make, so a retry at a smaller step starts from
-  the diverged iterate. That fits the NaN on every retry down to 6e-22 s; it was not confirmed
-  here.
+  others the sparse solver, the choice with which every run went through. A likely reason why
+  a diverged iterate is fatal: ngspice's OSDI load, as read in ngspice's public source (not in
+  this build), evaluates every OSDI device at the previous iterate (CKTrhsOld) also after a
+  rejected step, with no prediction from the accepted states as the built-in devices make, so
+  a retry at a smaller step starts from the diverged iterate. That fits the NaN on every retry
+  down to 6e-22 s; it was not confirmed here. (Runs of this entry: `signoff sim` of every
+  converter bench at ce2b4ab's cells, and bare ngspice on copies of those decks.)
 
 ## Sequencer in the transistor runs
 
@@ -210,6 +211,8 @@ at tt unless an entry names another view or corner.
   the faults 1003 s. Of about 19,100 core-seconds in the spec check, the 15 test-mode runs took
   10,900. perf on convert at tt put 64% of the time in the kit's PSP model evaluation and 16% in
   the maths library under it; the sparse solve was under 7%. Three causes were found and fixed.
+  The times and figures in the next two entries are from bare ngspice on copies of that run's
+  decks (schematic with the extracted core), edited as each entry says.
 - ngspice lowers the transient tolerance trtol from 7 to 1 in a deck with XSPICE devices
   ("Reducing trtol to 1 for xspice 'A' devices"), so the test-mode deck, which holds the d_cosim
   sequencer, took 29,602 time points in its first 3 us at tt against 16,370 in the convert deck
