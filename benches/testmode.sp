@@ -19,13 +19,13 @@ RLAST last 0 1meg
 * Compile the sequencer into this run's folder, where d_cosim looks for it
 shell iverilog -g2012 -s testmode_frame -o testmode_frame.vvp $ROOT/cells/cesta_seq.sv $ROOT/benches/frame/testmode_frame.sv
 
-* End at the fourth phase, which the figures do not use. 13.5 us bounds a frame at ss_cold.
+* End at the fourth phase, which the figures do not use. 18 us bounds a frame at ss_cold.
 save v(last)
 * ngspice lowers the transient tolerance from 7 to 1 when a deck holds XSPICE devices, which
 * nearly doubles the time points; the converter benches without them run at 7.
 set xtrtol=7
 stop when v(last) > 0.6
-set tstop=13.5u
+set tstop=18u
 let sensor_nominal_pf = 12
 .include benches/include/run.sp
 .endc

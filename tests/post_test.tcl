@@ -146,16 +146,20 @@ puts "post: bad inputs"
 check too_few_periods_fail {
     set table [wave::read_table [file join $work shorter.txt]]
     set phases [periods::measure $table 1.2]
-    expect_error {periods::period $phases sensor} "*had 1 complete periods after settling, fewer than 2"
+    expect_error {periods::period $phases sensor} "*had 1 complete periods after settling, fewer than 4"
 }
-check full_scale_needs_four_periods {
-    # two complete periods serve the converter bench, not the full-scale period
+check every_phase_needs_four_periods {
+    # two complete periods fail the sensor phase, four serve the reference phase beside it
     set table [wave::read_table [file join $work short.txt]]
-    set phases [periods::measure $table 1.2 convert]
-    expect_near [periods::period $phases sensor] 400e-9 1e-12
-    set phases [periods::measure $table 1.2 fullscale]
+    set phases [periods::measure $table 1.2]
     expect_error {periods::period $phases sensor} "*had 2 complete periods after settling, fewer than 4"
     expect_near [periods::period $phases reference] 300e-9 1e-12
+    set table [wave::read_table [file join $work convert.txt]]
+    set phases [periods::measure $table 1.2]
+    if {[dict get $phases sensor complete] != 4} {
+        error "the known case should hold exactly four complete periods, not [dict get $phases sensor complete]"
+    }
+    expect_near [periods::period $phases sensor] 400e-9 1e-12
 }
 check garbled_value_fails {
     expect_error {wave::read_table [file join $root tests cases garbled_wave.txt]} "*no number*"

@@ -7,8 +7,8 @@ module testmode_frame (
     output wire [3:0] selects
 );
 
-    // Run a short frame of two counted periods, the number that the bench's figures average
-    localparam int PERIODS = 2;
+    // Count four periods a phase, the number that the bench's figures average
+    localparam int PERIODS = 4;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;

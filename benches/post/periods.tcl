@@ -5,28 +5,16 @@ source [file join [file dirname [info script]] wave.tcl]
 namespace eval periods {
     variable labels {000 offset 010 reference 100 sensor 001 test 110 joined 011 reference_test 101 sensor_test 111 all}
     variable skip 2
-    # Settled periods are equal to well within the figures' resolution, so two are averaged,
-    # except where the specification states a mean of four (the full-scale period)
-    variable count 2
-    variable counts {fullscale {sensor 4}}
+    variable count 4
     variable selects {sel_sns sel_ref sel_tst}
-}
-
-# Number of periods averaged in one phase of a bench
-proc periods::count_for {bench label} {
-    variable count
-    variable counts
-    if {[dict exists $counts $bench $label]} {
-        return [dict get $counts $bench $label]
-    }
-    return $count
 }
 
 # Measure every phase of one run
 # Returns a dict: label -> {period complete needed start end edges}
-proc periods::measure {table vdd {bench ""}} {
+proc periods::measure {table vdd} {
     variable labels
     variable skip
+    variable count
     variable selects
     set times [wave::column $table time]
     set osc [wave::column $table osc]
@@ -40,9 +28,8 @@ proc periods::measure {table vdd {bench ""}} {
             error "phase $label appears twice"
         }
         set edges [wave::edges_between $rises $start $end]
-        set needed [count_for $bench $label]
-        lassign [wave::mean_period $edges $skip $needed] period complete measured
-        dict set result $label [dict create period $period complete $complete needed $needed start $start end $end edges $measured]
+        lassign [wave::mean_period $edges $skip $count] period complete measured
+        dict set result $label [dict create period $period complete $complete needed $count start $start end $end edges $measured]
     }
     return $result
 }
@@ -162,7 +149,7 @@ proc periods::watch {table phases label vdd} {
 proc periods::report {bench folder vdd} {
     set table [wave::read_table [file join $folder wave.txt]]
     set values [wave::read_values [file join $folder caps.txt]]
-    set phases [measure $table $vdd $bench]
+    set phases [measure $table $vdd]
     dict for {label phase} $phases {
         dict set phases $label code [dict get [lreverse $periods::labels] $label]
     }

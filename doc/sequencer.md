@@ -85,7 +85,7 @@ held at 304.24 ns, and a test-mode ratio counted from the third edge read 0.4954
 | WARMUP | 6 | periods discarded in addition in the first phase after reset |
 | TIMEOUT | 1024 | clk cycles without an OSC edge that end a phase with the flag |
 
-A transistor bench can set PERIODS to 2 for a short frame, as the testmode bench does.
+A transistor bench can set PERIODS to 4 for a short frame, as the testmode bench does.
 PERIODS times the longest period, in clk cycles, must stay below 65534. TIMEOUT is four
 full-scale periods and also longer than the converter's 5 us start-up limit, so a running
 converter is never flagged.
