@@ -1,6 +1,6 @@
 * cesta_bias reference currents, ladder taps and VRST buffer
 
-.subckt cesta_bias IREF VCM VCTL VCMC VRST VPRE IB_OPA IB_OTA IB_CMP IB_SRC VDD VSS
+.subckt cesta_bias IREF VCM VCTL VCMC VRST VRST_SENSE VPRE IB_OPA IB_OTA IB_CMP IB_SRC VDD VSS
 
 * reference input, sinks the bench's 20 uA
 XMN0 IREF IREF VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; long L for matching, about 0.48 V at 20 uA
@@ -55,7 +55,9 @@ XCD2 VSS VCTL VSS VSS sg13_lv_nmos w=20u l=20u as=6.8p ad=6.8p ps=40.68u pd=40.6
 * VRST buffer, 5T error amplifier
 XMN2 NTB IREF VSS VSS sg13_lv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; 2 uA tail, low gm keeps the loop slow
 XMN3 N3 VRREF NTB VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; long L for low Vt at 0.45 V
-XMN4 N4 VRST NTB VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; feedback side
+* VRST_SENSE is the feedback input, joined to VRST at the multiplexer in cesta_top. It senses the
+* level at the load and lets a bench open the loop between the two without a copy of this cell.
+XMN4 N4 VRST_SENSE NTB VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; feedback side
 * The cascodes hold both input drains at one level. Without them the 0.2 V difference between
 * the mirror's diode and output sides moved VRST by -5.6 mV at ss_cold and +8 mV at ff_hot.
 XMN3C NA L8 N3 VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate on the 8/12 tap

@@ -2,8 +2,8 @@
 
 .subckt cesta_top VDD VSS IREF SNS_A SNS_B SEL_SNS SEL_REF SEL_TST OSC
 
-* references and bias
-XBIAS IREF VCM VCTL VCMC VRST VPRE IB_OPA IB_OTA IB_CMP IB_SRC VDD VSS cesta_bias
+* references and bias, VRST sensed at the multiplexer
+XBIAS IREF VCM VCTL VCMC VRST VRST VPRE IB_OPA IB_OTA IB_CMP IB_SRC VDD VSS cesta_bias
 
 * integrator and control loop
 XCORE VCM VCTL S VINT X COFF REL RELB IB_OPA IB_OTA VDD VSS cesta_core

@@ -5,7 +5,7 @@ VBENCH vbench 0 2.5
 IREF vbench iref 20u
 RREF iref 0 1meg
 CREF iref 0 1p
-XB iref vcm vctl vcmc vrst vpre ibo ibt ibc ibs vdd 0 cesta_bias
+XB iref vcm vctl vcmc vrst vrst vpre ibo ibt ibc ibs vdd 0 cesta_bias
 XC vcm vctl s vint x coff 0 vdd ibo ibt vdd 0 cesta_core
 VLC ibc 0 0.6
 VLS ibs 0 0.6

@@ -5,7 +5,7 @@ VBENCH vbench 0 2.5
 IREF vbench iref 20u
 RREF iref 0 1meg
 CREF iref 0 1p
-XB iref vcm vctl vcmc vrst vpre ibo ibt ibc ibs vdd 0 cesta_bias
+XB iref vcm vctl vcmc vrst vrst vpre ibo ibt ibc ibs vdd 0 cesta_bias
 VLO ibo 0 0.6
 VLT ibt 0 0.6
 
