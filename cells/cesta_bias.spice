@@ -67,16 +67,16 @@ XMP6 NG NA VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCC VSS NG VSS VSS sg13_lv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 1.1 pF on the follower gate, start-up within 0.7 us
 
 * VRST follower and its sink
-XMN5 VDD NG VRST VSS sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; low Vt follower, gate about 0.3 V above VRST
-XMN6 VRST IREF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 10 uA follower sink
+XMN5 VDD NG VRST VSS sg13_lv_nmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u  ; low Vt follower, gate about 0.3 V above VRST, two fingers of the twin's
+XMN6 VRST IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; 20 uA, keeps the VRST pole clear of the loop's crossover
 XCD4 VSS VRST VSS VSS sg13_lv_nmos w=60u l=30u ng=3 as=14.4p ad=15.2p ps=81.44u pd=81.52u  ; about 20 pF
 XCD5 VSS VRST VSS VSS sg13_lv_nmos w=60u l=30u ng=3 as=14.4p ad=15.2p ps=81.44u pd=81.52u  ; about 20 pF, 40 pF in all
 
-* drive-plate precharge, a twin of the VRST follower at the same current density
+* drive-plate precharge, half the VRST follower at the same current density
 * The RC keeps the twin's gate kicks off the VRST follower's gate.
 XRPG NG NGP VSS rppd w=0.5u l=192u b=0  ; about 100 kohm
 XCPG VSS NGP VSS VSS sg13_lv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; about 1.1 pF
-XMN7 VDD NGP VPRE VSS sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as the VRST follower
+XMN7 VDD NGP VPRE VSS sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; one finger of the VRST follower
 XMN8 VPRE IREF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 10 uA, sets the twin's settling near 25 ns on 7 pF
 
 * wire estimates

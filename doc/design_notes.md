@@ -33,6 +33,29 @@ schematic unless an entry says otherwise.
 - The VRST error amplifier first had 4.5 pF on the follower gate. With a 2 uA tail it slewed at
   0.44 V/us, so VRST took 1.8 us to reach 90% after power-up. A 1.1 pF gate capacitor gives
   0.63 us with the same settling after a reset load.
+- The VRST buffer had no stability bench, and its loop could not be opened without a copy of
+  cesta_bias. The error amplifier now takes its feedback from its own input VRST_SENSE, joined to
+  VRST at the multiplexer in cesta_top. benches/stab_vrst.sp opens the loop between the two with
+  a double injection, on the real cesta_bias, cesta_mux and cesta_caps held in reset with the
+  harness's pads, leads and sensor. The selections differ by less than 0.1 degrees, because the
+  plate shorts put the same pads on VRST whatever is selected. The smallest margin is with the
+  sensor joined to the reference, and the precharge (bus on VPRE, nothing on VRST) reads about
+  3 degrees higher.
+- With the 10 uA follower the margin was 52.3 degrees at tt, 56.0 at ss_cold and 50.5 at ff_hot
+  (crossover 0.81 to 0.92 MHz). The follower's output pole, its gm into 40 pF of decoupling and
+  about 6 pF of pads, sat close to the crossover. The follower now runs at 20 uA (MN5 two 20 um
+  fingers, MN6 two 2 um fingers), which gives 64.8, 68.6 and 62.9 degrees with the crossover at
+  1.04 to 1.15 MHz (stab_vrst, schematic). A gate capacitor of 2.2 pF instead of 1.1 pF gave only
+  53.9 degrees at ff_hot and would have slowed start-up.
+- The first 20 uA follower was one 40 um finger, and VPRE sat 14 mV below VRST (stab_vrst
+  operating point in precharge, ff_hot), because the kit's model does not scale a wide finger's
+  current with its width. Two 20 um fingers, each the size of the twin's MN7, bring VPRE back to
+  within 0.9 mV of VRST.
+- The 20 uA follower raises the analog power from 0.304 to 0.315 mW (fullscale at tt). The 12 pF
+  reading is 11.994 pF (convert at tt) with VRST 6.1 mV above V_CM as S2 closes, start-up takes
+  2.19 us (startup at ss_cold), and the model bench still runs with its period within -0.12% of
+  the transistors (model at tt). These runs simulate the extracted core and the other blocks on
+  their schematics.
 
 ## Comparator and phase logic
 
