@@ -201,12 +201,27 @@ period. These cases came out of that split and changed the plan to C_INT 8 pF an
        for every transfer-tail load.
      - stab_ctl, stab_core and stab_int at every corner and in ``make crossings``;
        ``hold_margin_mv_<phase>`` and ``x_at_trip_mv_<phase>`` in ratio.
-   * - DR21
+
+Found while building
+--------------------
+
+One more case came up while the sequencer was first run around the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the circuit
+     - Covered by
+   * - B1
      - The sequencer's first offset phase after reset counted from the third OSC edge, while
        the converter's periods were still settling after power-up (313, 303, 304.18 and
        304.38 ns, then 304.24 ns at tt). The test-mode ratio read 0.4954 at tt, against 0.5001
        with settled phases.
      - serious
      - The first phase after reset skips six more periods (WARMUP in cesta_seq).
-     - testmode, whose selects come from cesta_seq through d_cosim, at every corner and over
+     - Every converter bench, whose phases are timed by cesta_seq through d_cosim, at every corner, and testmode over
        mismatch; the seq bench checks the edges each phase spans.

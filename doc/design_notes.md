@@ -229,7 +229,7 @@ at tt unless an entry names another view or corner.
   longer than one tick of the time precision, so cesta_seq and the frame use a precision of
   1 ns, which is longer than the 0.5 ns step limit. The 15 test-mode runs then printed none.
 - With the sequencer's two skipped periods, the first offset phase after reset was counted
-  while the periods were still settling from power-up, and m_test read 0.4954 at tt (DR21). The
+  while the periods were still settling from power-up, and m_test read 0.4954 at tt (B1 in the design review). The
   first phase after reset now skips six periods more, and m_test read 0.50006 at tt, 0.50004 at
   ss_cold and 0.50073 at ff_hot, with the 12 mismatch samples from 0.50002 to 0.50132
   (`signoff sim` of testmode at each corner, with samples). The sample that stopped before
