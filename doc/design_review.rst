@@ -223,5 +223,5 @@ One more case came up while the sequencer was first run around the transistors.
        with settled phases.
      - serious
      - The first phase after reset skips six more periods (WARMUP in cesta_seq).
-     - Every converter bench, whose phases are timed by cesta_seq through d_cosim, at every corner, and testmode over
-       mismatch; the seq bench checks the edges each phase spans.
+     - Every converter bench, whose phases are timed by cesta_seq through d_cosim, at every
+       corner, and testmode over mismatch; the seq bench checks the edges each phase spans.
