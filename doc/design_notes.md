@@ -103,8 +103,8 @@ schematic unless an entry says otherwise.
 - Every phase of every converter bench is averaged over four settled periods after two skipped
   ones, as the specification states. Fixed select times sized for four periods at ss_cold with
   20% margin would have made convert 14.5 us, ratio 12.4 us, fullscale 15.4 us and lambda
-  20.6 us long at every corner, and would still have cut a phase short at ss_cold with 1.32 V,
-  where the slope is about 20% steeper. The convert, fullscale, ratio and lambda benches
+  20.6 us long at every corner, although tt and ff_hot need 10 to 25% less. The convert,
+  fullscale, ratio and lambda benches
   therefore take their phase timing from cesta_seq through d_cosim, as the test-mode bench
   does (benches/frame/bench_frame.sv, four counted periods a phase), and end when the last
   phase has its periods. convert at ss_cold then ran 13.5 us and lambda at ff_hot 15.1 us
