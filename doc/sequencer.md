@@ -85,7 +85,7 @@ held at 304.24 ns, and a test-mode ratio counted from the third edge read 0.4954
 | WARMUP | 6 | periods discarded in addition in the first phase after reset |
 | TIMEOUT | 1024 | clk cycles without an OSC edge that end a phase with the flag |
 
-A transistor bench can set PERIODS to 4 for a short frame, as the testmode bench does.
+The transistor benches set PERIODS to 4 for a short frame (Transistor benches, below).
 PERIODS times the longest period, in clk cycles, must stay below 65534. TIMEOUT is four
 full-scale periods and also longer than the converter's 5 us start-up limit, so a running
 converter is never flagged.
@@ -102,3 +102,17 @@ its period, resets in mid-phase and in mid-transfer, and stops OSC (i_ref = 0) f
 and for a whole frame, where each flagged phase must end 1024 to 1028 clk cycles after its last
 OSC edge. It prints the number of failed checks (failures) and the number of
 unknown outputs seen after the first reset (reset_unknowns). Both must be 0.
+
+## Transistor benches
+
+The sequencer also times the converter's whole-circuit benches, running in Icarus under
+ngspice's d_cosim with PERIODS set to 4, the number of periods that every transistor figure
+averages. The testmode bench takes the selects of the test frame from cesta_seq as they are
+(benches/frame/testmode_frame.sv). The convert, fullscale, ratio and lambda benches take only
+the sequencer's phase timing and select their own capacitors in each phase: offset, reference,
+sensor, and in lambda the sensor joined to the reference (benches/frame/bench_frame.sv). Each run
+ends when its last phase has its periods, so the phases fit every corner without a margin for
+the slowest one. The testmode bench prints the sequencer's counts (count_offset,
+count_reference, count_test) and the ratio from them (m_test_counts) beside the figures from the
+crossing times. Four periods of 10 ns counts resolve M to about 1%, so the rows judge the
+crossing times.
