@@ -112,7 +112,7 @@ crossings: layout
 	        convert) figures=sensor_pf,error_pct,period_offset_ns,period_sensor_ns,hold_margin_mv_sensor,comparator_edges_most_sensor ;; \
 	        startup) figures=start_us ;; \
 	        stab_int) figures=pm_deg,gbw_mhz,iq_ua ;; \
-	        stab_ctl) figures=pm_deg,ugf_ref16_mhz,m3_off_ua ;; \
+	        stab_ctl) figures=pm_deg,ugf_reference_r100_mhz,ugf_sensor16_rlimit_mhz,m3_off_ua ;; \
 	        comp) figures=hysteresis_mv,delay_ns,supply_ua ;; \
 	    esac; \
 	    printf '## %s\n\n' $$bench >> doc/crossings.md; \

@@ -1,12 +1,13 @@
-cesta_core charge-transfer loop stability, loop broken at X
+cesta_core charge-transfer loop stability at every selection, loop broken at X
 
 .param vcm_level={0.5/1.2*vdd}
 .param vctl_level={0.7/1.2*vdd}
+.param r_limit=500
 
-* extracted core mid-transfer with the reference selected, probe between the core's X pin and the multiplexer
-* Neither the integrator nor X has a DC path of its own, so a 1 GH inductor ties X to V_CM/2 below S. It carries M3's 20 uA at DC and is open at the loop's frequencies.
-.subckt core_loop VDD VCM_SOURCE VCTL_SOURCE probe_voltage=0 probe_current=0
-vsense VDD vdd_loop dc 0
+* extracted core mid-transfer on bench bias, probe between the core's X pin and the multiplexer's
+* Neither the integrator nor X has a DC path of its own, so a 1 GH inductor ties X to V_CM/2 below
+* S. It carries M3's 20 uA at DC and is open at the loop's frequencies.
+.subckt core_loop VDD VCM_SOURCE VCTL_SOURCE VRST VPRE sel_sns=0 sel_ref=0 sel_tst=0 c_sensor=16p r_lead=100 probe_voltage=0 probe_current=0
 
 * ladder taps, one per copy
 * A tap shared between the probe copies couples them and spoils the double injection.
@@ -15,51 +16,45 @@ ccm_tap vcm 0 4.5p
 rctl_tap VCTL_SOURCE vctl 20k
 cctl_tap vctl 0 4.5p
 
-* core, released, C_OFF held low by its driver
-iopamp vdd_loop ibias_opamp dc 10u
-cbias_opamp ibias_opamp 0 0.2p
-iota vdd_loop ibias_ota dc 10u
-cbias_ota ibias_ota 0 0.2p
-xcore vcm vctl s vint x_core coff vdd_loop 0 ibias_opamp ibias_ota vdd_loop 0 cesta_core
-rcoff coff 0 1k
-* comparator input
+* bench bias currents and the reference current in transfer
+iopamp VDD ib_opa dc 10u
+cbias_opamp ib_opa 0 0.2p
+iota VDD ib_ota dc 10u
+cbias_ota ib_ota 0 0.2p
+iref VDD s dc 20u
+
+* core, released, and the comparator input
+xcore vcm vctl s vint x_core coff VDD 0 ib_opa ib_ota VDD 0 cesta_core
 ccomparator vint 0 60f
+
+* C_OFF held low by the phase logic's two pull-downs
+xrcoff coff 0 0 rppd w=0.5u l=35u b=0
+xrcofff coff cofff 0 rppd w=0.5u l=10u b=0
+xmcoff cofff VDD 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* transfer state of the selects and switches
+vsel_sns sel_sns 0 dc {sel_sns*vdd}
+vsel_ref sel_ref 0 dc {sel_ref*vdd}
+vsel_tst sel_tst 0 dc {sel_tst*vdd}
+vs3 s3 0 dc {vdd}
+vrst rst 0 dc 0
+vs2 s2 0 dc 0
+vpre pre 0 dc 0
+
+* multiplexer and on-chip capacitors, the bus is the sensor's pickup pin
+xmux sel_sns sel_ref sel_tst s3 rst s2 pre x sns_b s VRST VPRE sns_a ref_a tst_a VDD 0 cesta_mux
+xcaps ref_a tst_a sns_b 0 cesta_caps
+
+* sensor behind its leads, pad, ESD and bond on each pin
+cpad_a sns_a 0 3p
+rlead_a sns_a plate_a {r_lead}
+csensor plate_a plate_b {c_sensor}
+rlead_b plate_b sns_b {r_lead}
+cpad_b sns_b 0 3p
 
 * probe for the double injection
 vprobe x x_core dc 0 ac {probe_voltage}
 iprobe 0 x dc 0 ac {probe_current}
-
-* reference current in transfer and the wire to the multiplexer
-iref vdd_loop s dc 20u
-cwire_s s 0 20f
-
-* S3 closed, at the multiplexer's size
-xs3 bus vdd_loop s 0 sg13_lv_nmos w=40u l=0.3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-cbus bus 0 0.5p
-
-* 8 pF reference, selected, drive plate on the bottom
-xcref bus ref_a cap_cmim w=73u l=73u
-xref_tgn ref_a vdd_loop x 0 sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xref_tgp ref_a 0 x vdd_loop sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xref_short ref_a 0 bus 0 sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* 4 pF test capacitor, unselected
-xctest bus test_a cap_cmim w=51.6u l=51.6u
-xtest_tgn test_a 0 x 0 sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xtest_tgp test_a vdd_loop x vdd_loop sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xtest_short test_a 0 bus 0 sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* 16 pF sensor, unselected, so its drive plate floats
-* Each pin carries 3 pF of pad, ESD, bond and lead behind 100 ohm of lead.
-csensor sensor_a bus 16p
-rpin_a sensor_a pin_a 100
-cpin_a pin_a 0 3p
-rpin_b bus pin_b 100
-cpin_b pin_b 0 3p
-xsensor_tgn sensor_a 0 x 0 sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xsensor_tgp sensor_a vdd_loop x vdd_loop sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xsensor_short sensor_a 0 bus 0 sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-cwire_x x 0 30f
 
 * DC path of X
 ldc_x x x_dc 1G
@@ -69,78 +64,162 @@ vdc_x s x_dc dc {vcm_level/2}
 vsupply vdd 0 dc {vdd}
 vcm_source vcm 0 dc {vcm_level}
 vctl_source vctl 0 dc {vctl_level}
+vrst_source vrst 0 dc {vcm_level}
+vpre_source vpre 0 dc {vcm_level}
 
-* voltage and current copies
-xloop_voltage vdd vcm vctl core_loop probe_voltage=1
-xloop_current vdd vcm vctl core_loop probe_current=1
+* every selection of a frame and of the lambda measurement, with 100 ohm and limit leads
+* An unselected sensor stays on the pins at 16 pF.
+xoffset_r100_voltage vdd vcm vctl vrst vpre core_loop probe_voltage=1
+xoffset_r100_current vdd vcm vctl vrst vpre core_loop probe_current=1
+xoffset_rlimit_voltage vdd vcm vctl vrst vpre core_loop r_lead={r_limit} probe_voltage=1
+xoffset_rlimit_current vdd vcm vctl vrst vpre core_loop r_lead={r_limit} probe_current=1
+xreference_r100_voltage vdd vcm vctl vrst vpre core_loop sel_ref=1 probe_voltage=1
+xreference_r100_current vdd vcm vctl vrst vpre core_loop sel_ref=1 probe_current=1
+xreference_rlimit_voltage vdd vcm vctl vrst vpre core_loop sel_ref=1 r_lead={r_limit} probe_voltage=1
+xreference_rlimit_current vdd vcm vctl vrst vpre core_loop sel_ref=1 r_lead={r_limit} probe_current=1
+xtest_r100_voltage vdd vcm vctl vrst vpre core_loop sel_tst=1 probe_voltage=1
+xtest_r100_current vdd vcm vctl vrst vpre core_loop sel_tst=1 probe_current=1
+xtest_rlimit_voltage vdd vcm vctl vrst vpre core_loop sel_tst=1 r_lead={r_limit} probe_voltage=1
+xtest_rlimit_current vdd vcm vctl vrst vpre core_loop sel_tst=1 r_lead={r_limit} probe_current=1
+xreference_test_r100_voltage vdd vcm vctl vrst vpre core_loop sel_ref=1 sel_tst=1 probe_voltage=1
+xreference_test_r100_current vdd vcm vctl vrst vpre core_loop sel_ref=1 sel_tst=1 probe_current=1
+xreference_test_rlimit_voltage vdd vcm vctl vrst vpre core_loop sel_ref=1 sel_tst=1 r_lead={r_limit} probe_voltage=1
+xreference_test_rlimit_current vdd vcm vctl vrst vpre core_loop sel_ref=1 sel_tst=1 r_lead={r_limit} probe_current=1
+xsensor1_r100_voltage vdd vcm vctl vrst vpre core_loop sel_sns=1 c_sensor=1p probe_voltage=1
+xsensor1_r100_current vdd vcm vctl vrst vpre core_loop sel_sns=1 c_sensor=1p probe_current=1
+xsensor1_rlimit_voltage vdd vcm vctl vrst vpre core_loop sel_sns=1 c_sensor=1p r_lead={r_limit} probe_voltage=1
+xsensor1_rlimit_current vdd vcm vctl vrst vpre core_loop sel_sns=1 c_sensor=1p r_lead={r_limit} probe_current=1
+xsensor8_r100_voltage vdd vcm vctl vrst vpre core_loop sel_sns=1 c_sensor=8p probe_voltage=1
+xsensor8_r100_current vdd vcm vctl vrst vpre core_loop sel_sns=1 c_sensor=8p probe_current=1
+xsensor8_rlimit_voltage vdd vcm vctl vrst vpre core_loop sel_sns=1 c_sensor=8p r_lead={r_limit} probe_voltage=1
+xsensor8_rlimit_current vdd vcm vctl vrst vpre core_loop sel_sns=1 c_sensor=8p r_lead={r_limit} probe_current=1
+xsensor16_r100_voltage vdd vcm vctl vrst vpre core_loop sel_sns=1 probe_voltage=1
+xsensor16_r100_current vdd vcm vctl vrst vpre core_loop sel_sns=1 probe_current=1
+xsensor16_rlimit_voltage vdd vcm vctl vrst vpre core_loop sel_sns=1 r_lead={r_limit} probe_voltage=1
+xsensor16_rlimit_current vdd vcm vctl vrst vpre core_loop sel_sns=1 r_lead={r_limit} probe_current=1
+xsensor8_reference_r100_voltage vdd vcm vctl vrst vpre core_loop sel_sns=1 sel_ref=1 c_sensor=8p probe_voltage=1
+xsensor8_reference_r100_current vdd vcm vctl vrst vpre core_loop sel_sns=1 sel_ref=1 c_sensor=8p probe_current=1
+xsensor8_reference_rlimit_voltage vdd vcm vctl vrst vpre core_loop sel_sns=1 sel_ref=1 c_sensor=8p r_lead={r_limit} probe_voltage=1
+xsensor8_reference_rlimit_current vdd vcm vctl vrst vpre core_loop sel_sns=1 sel_ref=1 c_sensor=8p r_lead={r_limit} probe_current=1
+xsensor16_reference_r100_voltage vdd vcm vctl vrst vpre core_loop sel_sns=1 sel_ref=1 probe_voltage=1
+xsensor16_reference_r100_current vdd vcm vctl vrst vpre core_loop sel_sns=1 sel_ref=1 probe_current=1
+xsensor16_reference_rlimit_voltage vdd vcm vctl vrst vpre core_loop sel_sns=1 sel_ref=1 r_lead={r_limit} probe_voltage=1
+xsensor16_reference_rlimit_current vdd vcm vctl vrst vpre core_loop sel_sns=1 sel_ref=1 r_lead={r_limit} probe_current=1
 
 .control
 set num_threads=1
-let failed = 0
+set cases = ( offset_r100 offset_rlimit reference_r100 reference_rlimit test_r100 test_rlimit reference_test_r100 reference_test_rlimit sensor1_r100 sensor1_rlimit sensor8_r100 sensor8_rlimit sensor16_r100 sensor16_rlimit sensor8_reference_r100 sensor8_reference_rlimit sensor16_reference_r100 sensor16_reference_rlimit )
 
-* check the operating point
-op
-let im3 = i(v.xloop_voltage.vdc_x)
-let vint = v(xloop_voltage.vint)
-let vx = v(xloop_voltage.x)
-let offset_mv = (vint - v(vctl))*1e3
-let im3_ua = im3*1e6
-echo "operating point: M3 $&im3_ua uA, V_INT - V_CTL $&offset_mv mV, X $&vx V"
-if abs(im3 - 20e-6) > 1e-6 or abs(vint - v(vctl)) > 0.06 or vx < 0.1 or vx > 0.4
-  echo "ERROR: the core is not mid-transfer"
-  let failed = 1
+* save only what the checks and the loop gain read
+* Every vector lookup searches the whole plot, so a full save of every copy makes the sweep slow.
+foreach case $cases
+  foreach probe voltage current
+    save v(x{$case}_{$probe}.x_core) v(x{$case}_{$probe}.x) v(x{$case}_{$probe}.vint) v(x{$case}_{$probe}.vctl)
+    save v.x{$case}_{$probe}.vdc_x#branch v.x{$case}_{$probe}.vprobe#branch
+  end
 end
 
-* sweep both probe copies at once
+* sweep every copy at once, keeping the operating point for the checks
+option keepopinfo
 ac dec 40 100 1G
-let freq = real(frequency)
-let points = length(freq)
+set sweep_plot = $curplot
+setplot op1
 
-* loop gain from the voltage and current injections
-let tv = -v(xloop_voltage.x_core)/v(xloop_voltage.x)
-let ia = i(v.xloop_current.vprobe)
-let ti = ia/(1 - ia)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let gain = db(loop)
-let phase = 180/pi*cph(loop)
-let peak = vecmax(gain)
-if gain[points - 1] >= 0
-  echo "ERROR: loop gain is still above unity at the end of the sweep"
-  let failed = 1
-end
-
-* margin at every unity crossing, keep the lowest and the highest crossover
-let pm = 180
-let ugf = 0
-let k = 0
-while k < points - 1
-  if (gain[k] >= 0 and gain[k + 1] < 0) or (gain[k] < 0 and gain[k + 1] >= 0)
-    let share = gain[k]/(gain[k] - gain[k + 1])
-    let crossing = 10^(log10(freq[k]) + share*(log10(freq[k + 1]) - log10(freq[k])))
-    let margin = 180 + phase[k] + share*(phase[k + 1] - phase[k])
-    if margin < pm
-      let pm = margin
-    end
-    if crossing > ugf
-      let ugf = crossing
+* check the operating point of every copy
+foreach case $cases
+  foreach probe voltage current
+    let im3 = i(v.x{$case}_{$probe}.vdc_x)
+    let vint = v(x{$case}_{$probe}.vint)
+    let vctl = v(x{$case}_{$probe}.vctl)
+    let vx = v(x{$case}_{$probe}.x)
+    let offset_mv = (vint - vctl)*1e3
+    let im3_ua = im3*1e6
+    if abs(im3 - 20e-6) > 1e-6 or abs(vint - vctl) > 0.06 or vx < 0.1 or vx > 0.4
+      echo "ERROR: $case $probe copy is not mid-transfer: M3 $&im3_ua uA, V_INT - V_CTL $&offset_mv mV, X $&vx V"
+      set failed
     end
   end
-  let k = k + 1
-end
-if ugf <= 0
-  echo "ERROR: loop gain never crosses unity, peak $&peak dB"
-  let failed = 1
+  echo "operating point $case: M3 $&im3_ua uA, V_INT - V_CTL $&offset_mv mV, X $&vx V"
 end
 
-if failed > 0
+* loop gain of every case
+setplot $sweep_plot
+let freq = real(frequency)
+let points = length(freq)
+let pm_lowest = 1e9
+set worst = none
+
+* Only the offset phase, with nothing on X, may stay below unity.
+foreach case $cases
+  let crosses_{$case} = 1
+end
+let crosses_offset_r100 = 0
+let crosses_offset_rlimit = 0
+
+foreach case $cases
+  * loop gain from the voltage and current injections
+  let tv = -v(x{$case}_voltage.x_core)/v(x{$case}_voltage.x)
+  let ia = i(v.x{$case}_current.vprobe)
+  let ti = ia/(1 - ia)
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let gain = db(loop)
+  let phase = 180/pi*cph(loop)
+  let peak = vecmax(gain)
+  if gain[points - 1] >= 0
+    echo "ERROR: $case loop gain is still above unity at the end of the sweep"
+    set failed
+  end
+
+  * margin at every unity crossing, keep the lowest and the highest crossover
+  let pm = 180
+  let ugf = 0
+  let k = 0
+  while k < points - 1
+    if (gain[k] >= 0 and gain[k + 1] < 0) or (gain[k] < 0 and gain[k + 1] >= 0)
+      let share = gain[k]/(gain[k] - gain[k + 1])
+      let crossing = 10^(log10(freq[k]) + share*(log10(freq[k + 1]) - log10(freq[k])))
+      let margin = 180 + phase[k] + share*(phase[k + 1] - phase[k])
+      if margin < pm
+        let pm = margin
+      end
+      if crossing > ugf
+        let ugf = crossing
+      end
+    end
+    let k = k + 1
+  end
+
+  let crosses = crosses_{$case}
+  if ugf < 100e3
+    if crosses > 0
+      echo "ERROR: $case loop gain never crosses unity above 100 kHz"
+      set failed
+    else
+      echo "$case loop gain has no crossover above 100 kHz, peak $&peak dB"
+    end
+  end
+  let pm_{$case} = pm
+  let ugf_{$case} = ugf/1e6
+  if pm < pm_lowest
+    let pm_lowest = pm
+    set worst = $case
+  end
+end
+
+if $?failed
   echo "ERROR: stab_core prints no figures"
   quit 1
 end
 
 * figures
-let ugf_mhz = ugf/1e6
-echo "ugf_mhz = $&ugf_mhz"
-echo "pm_deg = $&pm"
+foreach case $cases
+  let value = pm_{$case}
+  echo "pm_{$case}_deg = $&value"
+  let value = ugf_{$case}
+  echo "ugf_{$case}_mhz = $&value"
+end
+echo "lowest margin in case $worst"
+echo "pm_deg = $&pm_lowest"
 .endc
 
 .end
