@@ -1,4 +1,6 @@
 cesta_core charge-transfer loop stability at every selection, loop broken at X
+.include cells/cesta_mux.spice
+.include cells/cesta_caps.spice
 
 .param vcm_level={0.5/1.2*vdd}
 .param vctl_level={0.7/1.2*vdd}

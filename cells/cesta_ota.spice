@@ -29,13 +29,15 @@ XMMIRROR MIRROR MIRROR VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p 
 XMMIRROR_OUT GATE MIRROR VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; same as the diode
 
 * compensation zero on the gate
-XRZERO GATE ZERO VSS rppd w=0.5u l=50u b=0  ; about 25 kohm, sets the loop gain at crossover
-XCZERO ZERO VSS cap_cmim w=42u l=42u  ; 2.65 pF, zero near 2.4 MHz, a third of the crossover
+* The zero sits near a third of the crossover, so the 16 pF sensor behind its leads, with the
+* integrator at its lowest feedback factor, keeps its margin.
+XRZERO GATE ZERO VSS rppd w=0.5u l=66u b=0  ; about 34 kohm, sets the loop gain at crossover
+XCZERO ZERO VSS cap_cmim w=55.4u l=55.4u  ; 4.6 pF, zero near 1.0 MHz
 
 * hold the gate and the zero at the replica level in reset
 * Both switches return to the mirror node, which is a diode at the full tail current whatever the input, so M3 restarts near 20 uA at release.
 XMHOLD_GATE GATE RELB MIRROR VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; small, only the gate capacitance to hold
-XMHOLD_ZERO ZERO RELB MIRROR VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; recharges 2.65 pF within the shortest reset
+XMHOLD_ZERO ZERO RELB MIRROR VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; small, the mirror diode sets how fast 4.6 pF recharges
 
 * series NMOS and its blocking switch
 XM3 X GATE SOURCE3 VSS sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u  ; with its switch about 85 ohm at the 0.7 V ceiling at ss_cold, L 0.13 um for the highest Vt at ff_hot

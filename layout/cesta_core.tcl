@@ -305,7 +305,7 @@ proc ota_m3 {} {
     set replica {4 0.13 2}
     set block {5 0.13 4}
     set hold {2 0.13 1}
-    set zero {0.5 12.5 4}
+    set zero {0.5 16.5 4}
     group_begin
     mos replica_diode nmos {*}$replica ota_mirror ota_mirror VSS
     mos m3 nmos {*}$m3 X gate source3
@@ -400,12 +400,12 @@ rename sg13g2::cap_cmim_check kit_cap_check
 proc sg13g2::cap_cmim_check {parameters} {
     return $parameters
 }
-mim c_zero 42 130 $cap_y zero_ota VSS
+mim c_zero 55.4 130 $cap_y zero_ota VSS
 rename sg13g2::cap_cmim_check {}
 rename kit_cap_check sg13g2::cap_cmim_check
 
 # Draw the sink's coupling capacitor
-mim c_boost 16 180 $cap_y ngate first
+mim c_boost 16 194 $cap_y ngate first
 
 # Run each drop down to its track
 # A TopMetal1 plate lands on a Metal5 pad clear of the bottom plate first.
