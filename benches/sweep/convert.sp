@@ -1,0 +1,23 @@
+sweep convert: one sensor value read by the three-signal method
+.include cells/cesta_top.spice
+.include benches/include/harness.sp
+VDD vdd 0 pwl(0 0 100n {vdd})
+
+* offset, reference, sensor
+* Each phase is sized at ss_cold for its start-up or select change, two skipped and four
+* measured periods, and one period to spare, from a period of 0.35 us plus 29 ns/pF, which
+* lies a few percent above the ss_cold periods. The sensor phase follows c_sensor.
+.param c_sensor=10p t_ref=4.7u t_sns=9.4u
+.param t_stop={t_sns + 8 * (0.35u + 29n * c_sensor / 1p)}
+.csparam t_stop_value={t_stop}
+.csparam nominal_pf={c_sensor / 1p}
+VSNS sel_sns_src 0 pwl(0 0 {t_sns} 0 {t_sns+200p} {vdd})
+VREF sel_ref_src 0 pwl(0 0 {t_ref} 0 {t_ref+200p} {vdd} {t_sns} {vdd} {t_sns+200p} 0)
+VTST sel_tst_src 0 0
+
+.control
+set tstop = "$&t_stop_value"
+let sensor_nominal_pf = nominal_pf
+.include benches/include/run.sp
+.endc
+.end
