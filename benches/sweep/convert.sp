@@ -4,11 +4,12 @@ sweep convert: one sensor value read by the three-signal method
 VDD vdd 0 pwl(0 0 100n {vdd})
 
 * offset, reference, sensor
-* Each phase is sized at ss_cold for its start-up or select change, two skipped and four
-* measured periods, and one period to spare, from a period of 0.35 us plus 29 ns/pF, which
-* lies a few percent above the ss_cold periods. The sensor phase follows c_sensor.
-.param c_sensor=10p t_ref=4.7u t_sns=9.4u
-.param t_stop={t_sns + 8 * (0.35u + 29n * c_sensor / 1p)}
+* Each phase holds at ss_cold its start-up or first partial period, two skipped and four
+* measured periods, and one period to spare: eight periods of 0.36 us plus 29 ns/pF, which
+* lies 1.5 to 5% above the ss_cold periods (348 ns, 583 ns at the 8.8 pF reference, 721 ns at
+* 14 pF). The sensor phase follows c_sensor.
+.param c_sensor=10p t_ref=4.7u t_sns=9.5u
+.param t_stop={t_sns + 8 * (0.36u + 29n * c_sensor / 1p)}
 .csparam t_stop_value={t_stop}
 .csparam nominal_pf={c_sensor / 1p}
 VSNS sel_sns_src 0 pwl(0 0 {t_sns} 0 {t_sns+200p} {vdd})

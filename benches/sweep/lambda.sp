@@ -5,9 +5,9 @@ VDD vdd 0 pwl(0 0 100n {vdd})
 
 * offset, reference, sensor, sensor joined to the reference
 * Sized at ss_cold as in the sweep's convert deck, 8 periods after each select change.
-.param c_sensor=5.6p t_ref=4.7u t_sns=9.4u
-.param t_join={t_sns + 8 * (0.35u + 29n * c_sensor / 1p)}
-.param t_stop={t_join + 8 * (0.35u + 29n * (8p + c_sensor) / 1p)}
+.param c_sensor=5.6p t_ref=4.7u t_sns=9.5u
+.param t_join={t_sns + 8 * (0.36u + 29n * c_sensor / 1p)}
+.param t_stop={t_join + 8 * (0.36u + 29n * (8p + c_sensor) / 1p)}
 .csparam t_stop_value={t_stop}
 .csparam nominal_pf={c_sensor / 1p}
 VSNS sel_sns_src 0 pwl(0 0 {t_sns} 0 {t_sns+200p} {vdd})

@@ -6,7 +6,7 @@ VDD vdd 0 pwl(0 0 100n {vdd})
 * offset, reference, sensor
 * Offset and reference are sized as in the sweep's convert deck. The sensor phase lasts 4 us,
 * over five of the longest normal periods, so a stopped OSC shows as a long gap without edges.
-.param c_sensor=10p t_ref=4.7u t_sns=9.4u
+.param c_sensor=10p t_ref=4.7u t_sns=9.5u
 .param t_stop={t_sns + 4u}
 .csparam t_stop_value={t_stop}
 VSNS sel_sns_src 0 pwl(0 0 {t_sns} 0 {t_sns+200p} {vdd})

@@ -186,6 +186,35 @@ at tt unless an entry names another view or corner.
   a retry at a smaller step starts from the diverged iterate. That fits the NaN on every retry
   down to 6e-22 s; it was not confirmed here. (Runs of this entry: `signoff sim` of every
   converter bench at ce2b4ab's cells, and bare ngspice on copies of those decks.)
+- Two runs of sixteen at values the benches do not use stopped, and `make sweep` (benches/sweep)
+  reproduced both on the cells of 15f2694. The 5.6 pF sensor joined to the 8 pF reference
+  stopped at ss_cold at 0.7483 us, in the offset phase during start-up, with ngspice naming
+  sns_a; the same deck run to 2 us and a bare ngspice run on its copy stopped at the same time.
+  The shorted pins (SNS_A joined to SNS_B through 1 ohm) stopped at tt at 6.8166 us, in the
+  reference phase, naming iref_pin. Both stopped while the comparator output rose through
+  mid-supply into the transparent phase latch. The kit's transistor model was compiled again
+  (OpenVAF with the kit's generic target) with a print of every device that sees more than 20 V
+  across a junction or channel. That build takes another path in the last bits and did not
+  stop, but on the lambda deck it printed 64 Newton iterates before 2 us in which nodes of the
+  phase logic stood at 20 to 83 V, all recovered: the stack nodes of the kit's xnor2 (EN) and
+  nor2 (RSTX), the own latch's keeper and the kit inverter on the precharge RC. A stack node of
+  a kit gate floats whenever the device that joins it to its rail is off, with only junction
+  leakage and gmin to hold it, and the earlier NaN came from such a node (the or2's, above).
+  Driven nodes went as far in those iterates, so the floating stack nodes are the likely place
+  where an iterate turns into a NaN, not a proven one.
+- First attempt, own gates in cells/cesta_phase.spice. Every kit cell of the phase
+  logic was replaced by the same transistors at the same sizes, and each series stack node got
+  a minimum device to the other rail on the gate of the stack device that isolates it (four
+  nand2, the nor2, the or2 and two in the xnor2), so no node is ever left floating. Every inner
+  node carries 0.5 fF and every net between gates 1 fF or more. The edges moved by 30 ps or less
+  (cesta_phase alone at tt with 300 ns comparator halves; S2 closes 0.16 ns later at the end of
+  the 80 ns precharge window), in the same order. The lambda deck then ran through 2 us at
+  ss_cold, and the shorted-pin deck ran to its end at tt with OSC stopped in the sensor phase
+  from its first edge (9.400 us) and no simulator stop. Copies of the lambda deck at ss_cold with
+  reltol 1e-3 and 3e-4, run to 2 us as a probe, went through with both the kit's gates and the
+  own gates, so they say nothing either way. `make sim BENCH=convert CORNER=tt` with the own
+  gates read 11.998 pF (offset 304.60 ns, reference 513.33 ns, sensor 616.83 ns, two comparator
+  edges a period), as at ce2b4ab.
 
 ## Sequencer in the transistor runs
 
