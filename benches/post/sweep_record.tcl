@@ -140,8 +140,8 @@ proc sweep_record::stop {text} {
 # Run folders under a sweep's output, as bench/run
 proc sweep_record::runs {root} {
     set folders {}
-    foreach bench [lsort [glob -nocomplain -type d [file join $root * spec *]]] {
-        foreach run [lsort [glob -nocomplain -type d [file join $bench *]]] {
+    foreach bench [lsort -dictionary [glob -nocomplain -type d [file join $root * spec *]]] {
+        foreach run [lsort -dictionary [glob -nocomplain -type d [file join $bench *]]] {
             lappend folders $run
         }
     }

@@ -214,7 +214,11 @@ at tt unless an entry names another view or corner.
   reltol 1e-3 and 3e-4, run to 2 us as a probe, went through with both the kit's gates and the
   own gates, so they say nothing either way. `make sim BENCH=convert CORNER=tt` with the own
   gates read 11.998 pF (offset 304.60 ns, reference 513.33 ns, sensor 616.83 ns, two comparator
-  edges a period), as at ce2b4ab.
+  edges a period), as at ce2b4ab. `make sweep` at 43aa995 then ran all 24 runs without a
+  simulator stop: every sensor read within -0.09% to +0.07% of its value, lambda with the
+  5.6 pF pair read -0.039% to +0.010%, the open sensor 0.8 fF or less, and the shorted pins
+  stopped OSC at the sensor phase's select change at every corner. Because a change moves such
+  stops, this shows that the two reproduced stops are gone, not that no other is left.
 
 ## Sequencer in the transistor runs
 
