@@ -56,7 +56,7 @@ proc sweep::report {bench folder vdd} {
     }
     set reference [dict get $values reference_pf]
     set nominal [dict get $values sensor_nominal_pf]
-    set phases [periods::measure $table $vdd $bench]
+    set phases [periods::measure $table $vdd]
 
     # Print the period of each phase
     dict for {label phase} $phases {
