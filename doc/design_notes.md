@@ -252,6 +252,12 @@ at tt unless an entry names another view or corner.
   5.6 pF pair read -0.039% to +0.010%, the open sensor 0.8 fF or less, and the shorted pins
   stopped OSC at the sensor phase's select change at every corner. Because a change moves such
   stops, this shows that the two reproduced stops are gone, not that no other is left.
+- A sign-off run of the four-period benches on the kit's gates (commit 4334859, not landed as
+  such) stopped convert and testmode at tt at exactly 2.61253 us, in the offset phase, with
+  "timestep too small" and no node named. The two decks are one circuit until their first
+  select change, so the stop was reproducible. With the own gates and the re-compensated
+  control loop (commit 8999f6d) both ran through at tt (`signoff sim`), reading 11.993 pF and
+  M 0.50004.
 
 ## Sequencer in the transistor runs
 
