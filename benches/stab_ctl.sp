@@ -15,7 +15,7 @@ rref iref 0 1meg
 cref iref 0 1p
 
 * bias, source and comparator
-xbias iref vcm vctl vcmc vrst vpre ib_opa ib_ota ib_cmp ib_src VDD 0 cesta_bias
+xbias iref vcm vctl vcmc vrst vrst vpre ib_opa ib_ota ib_cmp ib_src VDD 0 cesta_bias
 xiref s ib_src s3 s3b rst rstb VDD 0 cesta_iref
 xcmp vint vcmc cmp ib_cmp VDD 0 cesta_comp
 

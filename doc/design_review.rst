@@ -202,6 +202,65 @@ period. These cases came out of that split and changed the plan to C_INT 8 pF an
      - stab_ctl, stab_core and stab_int at every corner and in ``make crossings``;
        ``hold_margin_mv_<phase>`` and ``x_at_trip_mv_<phase>`` in ratio.
 
+Review of the built specification
+---------------------------------
+
+The signed-off circuit was run at selections, loads and values that the benches did not use.
+These cases came out of those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the circuit
+     - Covered by
+   * - DR21
+     - The control loop was judged with the reference selected. With the 16 pF sensor selected
+       behind its leads and pads, the extracted core read 48.9, 51.9 and 43.9 degrees at tt,
+       ss_cold and ff_hot with 500 ohm leads, under the 45 degree row at the datasheet's lead
+       limit. The stability decks also built the multiplexer and the capacitors as copies, with
+       the pad and the lead in the wrong order.
+     - serious
+     - The compensating zero on M3's gate moved from 2.4 MHz to about 1 MHz (34 kohm and
+       4.6 pF), and the core was drawn and extracted again. The worst selection of the
+       extracted core alone then read 60.7, 59.0 and 59.3 degrees with 500 ohm leads.
+     - stab_ctl, stab_core and stab_int instantiate cesta_mux, cesta_caps and the core as they
+       are, with the harness's pin loads, at every selection that a frame or the lambda
+       measurement uses and with 100 ohm and limit leads. Each prints every case's margin and
+       the worst as ``pm_deg``. ``make leads`` adds the margin over lead resistance, and
+       ``make pickup`` the hold at 1 pF and the dip after release.
+   * - DR22
+     - The benches averaged two settled periods in every phase but the full-scale sensor phase,
+       where the specification states four.
+     - serious
+     - Every converter bench averages four periods after two skipped ones. The phases are timed
+       by cesta_seq through d_cosim with four counted periods, so each phase fits every corner.
+     - Every converter bench prints ``periods_<phase>`` and fails a phase with fewer than four.
+   * - DR23
+     - Two of sixteen whole-circuit runs at unbenched values stopped with "timestep too small"
+       (a lambda pair of 5.6 and 8 pF at ss_cold at 0.75 us, shorted sensor pins at tt at
+       6.8 us), and a sign-off run of the four-period benches stopped convert and testmode at
+       tt at 2.61 us. Newton iterates put the floating stack nodes of the kit's gates in the
+       phase logic at tens of volts.
+     - major
+     - The phase logic is built from own gates at the kit cells' sizes, with a minimum device on
+       every series stack node that holds it whenever its stack is off, and a wire estimate on
+       every node. The three stops ran through.
+     - ``make sweep`` (convert at 1, 3, 6, 10 and 14 pF, the lambda pair, shorted and open
+       pins, three corners) and its record doc/sweep.md. Every converter bench in CI.
+   * - DR30
+     - The VRST buffer had no stability bench. With the reset's load it read 52.3, 56.0 and
+       50.5 degrees at tt, ss_cold and ff_hot, the follower's output pole close to the
+       crossover.
+     - major
+     - The error amplifier senses VRST at the multiplexer through its own input, so a bench can
+       open the loop without a copy of the cell. The follower runs at 20 uA, which gives 64.8,
+       68.6 and 62.9 degrees.
+     - stab_vrst at every corner over every selection, row pm_vrst (45 degrees or more).
+
 Found while building
 --------------------
 
