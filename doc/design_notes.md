@@ -27,6 +27,13 @@ schematic unless an entry says otherwise.
   52 kohm there, a 0.3 mV tail with a 60 ns time constant followed every C_OFF step. The nulling
   resistor went to about 5.7 kohm: at 6.5 kohm the margin with S isolated fell to 60 degrees at
   ss_cold, and at 4.9 kohm the 1 pF transfer tail fell to 61 degrees at ff_hot (stab_int).
+- stab_int loaded S with lumped estimates. It now drives S through the real cesta_mux,
+  cesta_caps, pins and cesta_iref, with cesta_ota on V_INT, in the transfer tail at every
+  selection and lead and in reset with S3 open. The source's output resistance (about 5 Mohm in
+  reset) outweighs C_INT below a few kHz, where the loop gain falls, so the sweep starts at
+  10 kHz. The lowest margin is the offset phase with a 1 pF sensor left on the pins, the smallest
+  load on S: 66.4, 69.0 and 63.4 degrees at tt, ss_cold and ff_hot (commit 97dbca4, unchanged
+  from 1f2d69a, because the OTA is saturated in the tail).
 
 ## Bias and VRST
 
@@ -77,6 +84,14 @@ schematic unless an entry says otherwise.
 - `wrdata` writes only saved vectors, and a vector of an earlier plot is gone after the next
   analysis. The benches save the nodes that the measurement reads and echo the capacitor
   figures from the transient plot.
+- The stability decks with every selection hold 36 to 60 copies of the loop. With every vector
+  saved, stab_ctl took 10 minutes at tt, most of it in the control loop's vector lookups, which
+  search the whole plot. The decks now save only the probe nodes, and take the operating point
+  from the AC run (keepopinfo) instead of a separate op, which also needs dynamic gmin stepping
+  from zero. stab_ctl then took 2 minutes 23 s at tt, stab_core about 80 s and stab_int 40 s.
+- With cesta_mux and cesta_caps listed in signoff/cesta_core.toml, the configuration failed
+  pm_control_core as "met on the schematic", because the two cells have no layout. stab_core
+  includes their SPICE files as bench loads instead, and only the kit cells they use stay listed.
 
 ## Control OTA and M3
 
@@ -104,6 +119,63 @@ schematic unless an entry says otherwise.
   phase, and the phase ended with three complete periods, so the bench gave no value and the
   fault counted as not caught. The fault now swaps the PMOS gate instead, which leaves the
   periods measurable and reads 10.709 pF at tt (signoff sim on a patched clone).
+- stab_ctl and stab_core judged the loop with the reference selected and rebuilt the multiplexer,
+  the capacitors and the pins by hand, with the pad behind the lead. Both decks now instantiate
+  cesta_mux and cesta_caps, load the pins as the harness does and sweep the nine selections of a
+  frame and of the lambda measurement with 100 ohm leads and with r_limit (500 ohm). stab_ctl runs
+  the extracted core with cesta_bias, cesta_iref and cesta_comp, and stab_core the extracted core
+  on bench bias. At commit 1f2d69a the worst case was the 16 pF sensor behind 500 ohm leads:
+
+  | Deck | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | stab_ctl, worst case (deg) | 49.1 | 51.3 | 45.1 |
+  | stab_core, worst case (deg) | 48.9 | 51.9 | 43.9 |
+  | stab_ctl, reference with 100 ohm (deg) | 60.0 | 60.5 | 57.2 |
+
+  The 16 pF sensor lowers the integrator's feedback factor, so V_INT lags X by about 20 degrees
+  more at 3 MHz than with the reference, and the zero at 2.4 MHz gave back only about 55 degrees
+  at a crossover of 3.4 MHz. A 1 pF sensor left on the pins in the unselected phases read 0.9 to
+  1.1 degrees more than a 16 pF one (stab_ctl at ff_hot), so the decks keep 16 pF there.
+- The zero was lowered to about 1.0 MHz with 4.6 pF (55.4 um square) and the resistor raised to
+  about 34 kohm (l 66 um), which keeps the reference crossover within 3.5 to 8 MHz. With the
+  core on its schematic and the converter's bias (stab_ctl's loop, ff_hot), the 16 pF sensor
+  behind 500 ohm read 48.2 degrees with 2.65 pF and 25 kohm, 59.4 with 4 pF and 29 kohm, 61.3
+  with 4.6 pF and 28 kohm and 63.1 with 4.6 pF and 31 kohm. The extracted core at commit 97dbca4
+  gave:
+
+  | Deck | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | stab_ctl, worst case (deg) | 61.2 | 60.7 | 59.8 |
+  | stab_core, worst case (deg) | 60.7 | 59.0 | 59.3 |
+  | stab_ctl, reference crossover (MHz) | 4.21 | 4.45 | 4.00 |
+  | stab_core, reference crossover (MHz) | 4.29 | 5.09 | 3.74 |
+  | stab_core, 1 pF sensor crossover (MHz) | 0.69 | 0.72 | 0.75 |
+
+  The worst case is now the 16 pF sensor joined to the reference behind 500 ohm leads. The zero
+  node returns to within 4 to 6 mV of the mirror by the end of each reset (pick-up deck at
+  ff_hot), so its hold switch kept its size.
+- The worst margin against the lead resistance, from `signoff sim --at r_limit=...` at commit
+  97dbca4 on the extracted core, stays above 55 degrees up to 1000 ohm, so ratio_16p and not the
+  loop sets the lead limit:
+
+  | Lead (ohm) | stab_ctl tt | ss_cold | ff_hot | stab_core tt | ss_cold | ff_hot |
+  |---|---|---|---|---|---|---|
+  | 100 | 62.6 | 62.0 | 61.2 | 62.1 | 60.3 | 60.6 |
+  | 250 | 62.0 | 61.4 | 60.6 | 61.5 | 59.8 | 60.1 |
+  | 500 | 61.3 | 60.7 | 59.8 | 60.7 | 59.0 | 59.3 |
+  | 1000 | 58.4 | 57.8 | 56.8 | 57.9 | 55.9 | 56.4 |
+
+- The pick-up bench (benches/pickup.sp, `make pickup`, doc/pickup.md) runs the whole converter
+  with a 1 pF sensor and measures the second transfer of the reference and the sensor phase with
+  .meas. With 1 pF and its pads M3 must carry about 80 uA, and the loop, at 0.7 MHz there, does
+  not reach it before X empties after 63 to 75 ns. V_INT comes to within 15 to 19 mV of V_CTL
+  and then falls, by 102 to 125 mV below V_CTL while X still carries charge, which leaves it 79
+  to 95 mV above VCMC. Before the change (the cells and layout of commit 1f2d69a, `signoff sim` of
+  the same deck) the same figures were 18 to 21 mV, 107 to 129 mV and 74 to 91 mV, so the release
+  at 1 pF is slightly better. With the reference, V_INT now overshoots V_CTL by 50 to 89 mV (35 to
+  68 mV before); the cause was not traced. fullscale at ff_hot then read int_window 0.303 V
+  (0.281 V in the sign-off run of ce2b4ab) and ratio_16p -0.181%; the other converter benches were
+  not run again.
 
 ## Linearity and ratio
 
