@@ -1,0 +1,86 @@
+# Real-number model
+
+cells/cesta_model.sv is a real-number SystemVerilog model of cesta_top that runs in Icarus
+(iverilog -g2012). It works out each half-period from the charge balance at the summing node.
+In transfer the source must deliver the selected plates' charge and the repeated offset charge,
+and in reset the sink returns the offset charge:
+
+    t_T = t_source_on + (Q_OFF + C_sel (V_CM + lag_T) + C_bus (V_CM + lag_T - V_RST) + I_SNK t_sink_off) / I_REF
+    t_R = t_sink_on + (Q_OFF + I_REF t_source_off) / I_SNK
+    Q_OFF = C_INT (V_H - V_L) + VDD C_OFF + (C_INT + C_OFF) (lag_T - lag_R)
+
+This is the plan's period equation with each term as the circuit has it. V_H and V_L are V_INT
+at the comparator's output edges, so they hold the hysteresis and the overshoot during the
+comparator delay. The four t_ terms are the phase logic's switching of the currents, and they
+take the place of the plan's t_d (2 + I_REF/I_SNK + I_SNK/I_REF). The selected plates are drawn
+from the summing node's level at the trip (V_CM plus the lag), not from V_CM, which adds 1.4% to
+the slope. S moves from its reset lag to its transfer lag each period, and that charge on C_INT
+and C_OFF is part of Q_OFF. C_bus is the pickup pad, with an unselected sensor in series with its
+drive pad, which moves from VRST to the summing node. The hold at V_CTL adds no term, because
+the charge is the same however it is spread in time as long as X reaches ground before the trip.
+
+| Port or variable | Direction | Function |
+|---|---|---|
+| sel_sns, sel_ref, sel_tst | input | selects, taken at the start of each transfer as S3 closes |
+| osc | output | high in transfer, one rising edge per period |
+| c_sensor | real, read and set | sensor in farads, default from +c_sensor_pf=N, else 0 |
+| i_ref | real, read and set | source current in amperes, the sink keeps its measured ratio; 0 stops OSC at its next edge |
+| period | real, read | period in seconds for the present selects and sensor |
+
+The model reads every parameter at run time from the file that +cesta_params=PATH names, one
+"name value" line each in SI units, and stops on a missing file, name or number.
+benches/model/typical.params was written by the model bench at tt. The model adds a Gaussian
+jitter to each half-period from a fixed seed (+cesta_seed=N, default 1), which is an estimate
+from ngspice .noise. +cesta_jitter=0 turns it off.
+
+## Model bench
+
+benches/model/run.tcl is the command bench `model`. At each corner it runs these decks on the
+kit's models with the extracted core and the other blocks on their schematics:
+
+| Deck | Blocks | Parameters |
+|---|---|---|
+| sources | cesta_bias, cesta_iref in both states, cesta_caps | i_ref, i_snk, v_cm, v_ctl, v_cmc, v_rst, c_ref, c_test |
+| core | cesta_bias, cesta_core with the block's own currents | c_int, c_off, lag_transfer, lag_reset |
+| timing | cesta_bias, cesta_comp, cesta_phase, cesta_iref on V_INT ramps at the converter's slopes | v_trip_high, v_trip_low, t_sink_off, t_source_on, t_source_off, t_sink_on |
+| noise | .noise of the switched currents, the integrator with 8 pF and its pads, the comparator | jitter_transfer, jitter_reset (estimates) |
+| period | cesta_top with the bench harness, 8 pF selected from the start, 5.4 us | the transistor period, never a parameter |
+
+The transistor period is the mean of the last four periods, with two settling periods after
+1.2 us of start-up. The model runs without jitter for the comparison, because ngspice's devices
+are silent in a transient. The bench prints period_error_pct, the model against the transistors
+at 8 pF. It took 185 to 225 s a corner on one core. The sign-off run of ce2b4ab gave:
+
+| Corner | Transistor period (ns) | Model period (ns) | Error (%) |
+|---|---|---|---|
+| tt | 512.74 | 512.05 | -0.135 |
+| ss_cold | 560.95 | 560.58 | -0.067 |
+| ff_hot | 480.70 | 479.15 | -0.323 |
+
+The terms were checked against the waveforms of the lambda bench at tt (8 pF sensor phase), at
+commit 3f9710e, before the phase logic's delay line was changed.
+There V_INT at the comparator edges was 0.5351 V and 0.4610 V (timing run 0.5352 V and 0.4610 V),
+the lag was 6.8 mV in transfer and -4.2 mV in reset (core run 6.8 mV and -4.2 mV), and the lag's
+move was worth about 11 ns of the 203 ns reset. The model leaves out the summing node's own
+parasitic in the lag term (about 5% of a 0.1 pC term), the on-chip bus parasitic, the residue on
+X at the trip (about 0.02 mV) and a C_OFF edge that has not settled in a short transfer.
+
+The planted fault tests/faults/vrst_tap_length.patch draws the short VRST tap segment 24 um long
+instead of 1.35 um. On a patched copy at tt (`signoff sim` of the model bench, with the cells of
+ce2b4ab) the model bench read V_CM 0.4634 V instead of 0.4994 V and VRST 92 mV above it, and the
+model period moved from 512.05 to 484.40 ns, within 0.41% of the transistors. The convert bench
+then read 12.393 pF at tt, so function_tt catches it with one run. The same tap ten times too
+long read 12.210 pF, inside function_tt, and was caught only by ratio_2p (+5.6 to +5.8% at
+commit 3f9710e), whose three runs took twice as long in the fault check.
+
+## Long records
+
+`make model-sweep` and `make model-counts` run the model bench at each corner for its parameter
+file (build/model/CORNER/model.params, about 11 minutes for the three) and then sweep the model
+in Icarus. They write doc/model_records.md: the three-signal reading from 1 to 16 pF in 0.5 pF
+steps from 128-period counts, the count spread over 16 to 1024 periods and the frame rate. The
+reading stayed within 0.3% of the true value at every corner, which is count quantization and
+the estimated jitter. A normal frame of an 8 pF sensor takes 226 us at tt (4429 frames a
+second). doc/model_sweep.png plots the reading error, drawn with ImageMagick by
+benches/model/plot.tcl, because $PYTHON_EXE has no matplotlib on this machine.
+
