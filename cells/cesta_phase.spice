@@ -31,6 +31,16 @@ xmkp KQ P VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u
 xmfgn KQ ENB QI VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
 xmfgp KQ EN QI VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
 
+* damping capacitors on the latch
+* The comparator output rises slowly through mid-supply, so one time step can span the flip of
+* the input inverter, the pass gate and the output inverter. The kit's model has no voltage
+* limiting, and the first Newton iterate multiplied that change by each stage's gain, up to
+* thousands of volts and a NaN. About 7 fF on each of these nodes (the smallest MIM square) holds
+* the iterate near the rails and adds about 0.1 ns before P.
+xcdb DB VSS cap_cmim w=2u l=2u
+xcqi QI VSS cap_cmim w=2u l=2u
+xcp P VSS cap_cmim w=2u l=2u
+
 * latch output buffer
 xpb0n PBI P VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u  ; as the kit's buf_2
 xpb0p PBI P VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as the kit's buf_2
@@ -159,6 +169,10 @@ xpren PRE PREN VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 as=0.5032p ad=0.2812p p
 xprep PRE PREN VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.7616p ad=0.4256p ps=5.84u pd=3u  ; as the kit's inv_2
 
 * S2, bus onto VRST for the rest of the reset, one delay after PRE has opened
+* The slow window edge through the delay cells flips this gate and its inverter within one
+* time step in the same way, so both outputs carry the smallest MIM square too.
+xcs2n S2N VSS cap_cmim w=2u l=2u
+xcs2 S2 VSS cap_cmim w=2u l=2u
 xs2npa S2N RSTX VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u  ; as the kit's nand2_1
 xs2npb S2N PD2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u  ; as the kit's nand2_1
 xs2nna S2N RSTX S2M VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u  ; as the kit's nand2_1

@@ -252,6 +252,37 @@ at tt unless an entry names another view or corner.
   5.6 pF pair read -0.039% to +0.010%, the open sensor 0.8 fF or less, and the shorted pins
   stopped OSC at the sensor phase's select change at every corner. Because a change moves such
   stops, this shows that the two reproduced stops are gone, not that no other is left.
+- After main was merged (VRST sensed at the multiplexer, four measured periods), `make sweep`
+  at d664eba stopped once: convert with 10 pF at tt at 6.7960 us, in the reference phase,
+  naming lead_a, again while the comparator output rose through 0.71 V. The stop repeats in
+  bare ngspice on a copy of the deck, and this time also with the model compiled again with its
+  check placed after all its contributions (the same generic target), which reproduced the
+  lambda stop of 15f2694 at 0.7483 us as well. In both, the first trial step after the last
+  accepted point (0.2 and 0.3 ns) put the phase logic at 10 to 40 V in its first Newton
+  iterate and at thousands of volts in the next (QI at 3900 V and P at -3500 V on the convert
+  deck, PB at 1260 V and the kit xnor2's stack node at 3800 V on the lambda deck), where a
+  forward junction current overflowed to a NaN, and every smaller retry started from it. Nodes
+  of the comparator stayed within 20 V. On the convert deck the same
+  check printed eleven earlier trial points with iterates of 23 to 755 V that recovered, ten of
+  them while the comparator output rose through 0.47 to 0.77 V into the transparent latch. The
+  cause is therefore the comparator's slow rising output at mid-supply: one trial step spans the
+  flip of the latch input inverter, the pass gate, the output inverter and the buffers, the
+  first Newton iterate multiplies the input's change by the small-signal gain of every stage in
+  turn, and the kit's model, with no voltage limiting, lets it run away. The tied stack nodes
+  did not touch that mechanism; they took away the floating nodes on which the earlier NaNs
+  formed, and the stops moved.
+- Second attempt, damping capacitors at the entry of the chain. Copies of the convert deck with
+  6, 10 and 20 fF on DB, QI and P each (MIM squares of 2, 2.6 and 3.65 um) ran through all
+  14.7 us, and the check printed two trial points each instead of twelve, none at a comparator
+  edge. The two left were at the end of the precharge window, where the slow edge through the
+  delay cells flips the S2 gate and its inverter in one step (S2 at 21 to 54 V, recovered). The
+  smallest square (2 um, about 7 fF) now sits on DB, QI, P, S2N and S2. Every edge of the phase
+  logic comes about 0.24 ns later, in the same order (cesta_phase alone at tt), and S2 closes
+  0.45 ns later at the end of the 80 ns window. With these cells the check printed no iterate
+  above 20 V in the whole convert run at tt with 10 pF (14.7 us) nor in the lambda run at ss_cold
+  (19.7 us), where the first attempt's cells had given twelve on the first deck. `make sim
+  BENCH=convert CORNER=tt` read 11.995 pF (offset 305.60 ns, reference 514.35 ns, sensor
+  617.79 ns, four periods averaged, two comparator edges a period).
 
 ## Sequencer in the transistor runs
 
