@@ -359,7 +359,11 @@ at tt unless an entry names another view or corner.
   above 20 V in the whole convert run at tt with 10 pF (14.7 us) nor in the lambda run at ss_cold
   (19.7 us), where the first attempt's cells had given twelve on the first deck. `make sim
   BENCH=convert CORNER=tt` read 11.995 pF (offset 305.60 ns, reference 514.35 ns, sensor
-  617.79 ns, four periods averaged, two comparator edges a period).
+  617.79 ns, four periods averaged, two comparator edges a period). After main was merged again
+  (the re-compensated control loop), `make sweep` at 6cd7faf ran all 24 runs without a
+  simulator stop (doc/sweep.md): every sensor read within -0.19% to +0.02% of its value,
+  lambda read 0.002% to 0.028%, the open sensor 1.2 fF or less, and the shorted pins stopped
+  OSC at the sensor phase's select change at every corner.
 
 ## Sequencer in the transistor runs
 
