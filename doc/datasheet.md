@@ -67,15 +67,16 @@ the flag of a phase whose OSC stopped, and the reset behaviour.
 
 ## Timing
 
-The table gives the periods on the schematic with the extracted core, from the sign-off run
-named under Specification, and the frame from the model's records (doc/model_records.md,
-model with the parameters that its bench measured at each corner).
+The table gives the periods on the schematic with the extracted core, from the convert and
+fullscale runs of the sign-off run named under Specification, and the frame from the model's
+records (doc/model_records.md, run at commit ce2b4ab with the parameters that the model bench
+measured at each corner).
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| offset period | 304.5 | 348.0 | 272.0 | ns |
-| reference period (8 pF) | 513.3 | 582.8 | 460.4 | ns |
-| full-scale period (16 pF) | 721 | 774 | 689 | ns |
+| offset period | 305.7 | 349.8 | 272.7 | ns |
+| reference period (8 pF) | 514.5 | 584.6 | 461.2 | ns |
+| full-scale period (16 pF) | 722 | 775 | 689 | ns |
 | normal frame with an 8 pF sensor, model | 225.8 | 254.3 | 204.6 | us |
 | mean count of a 128-period window, 8 pF, model | 6554 | 7175 | 6133 | clk cycles |
 
@@ -87,30 +88,32 @@ first frame is valid once the supply and IREF are up.
 
 ## Specification
 
-Every figure below is from the sign-off run of `.ci/run` in a clean clone of commit ce2b4ab on
-2026-12-24 (signoff/cesta_cap.toml and signoff/cesta_core.toml, 27 minutes on 8 cores). The
-corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, slow passives) and ff_hot (ff, 1.32 V,
-85 C, fast passives). View names where a figure comes from: the schematic with the drawn core
-extracted (extracted core), the extracted core alone, the model against the transistors, or
-the sequencer's own bench and flow.
+Every figure below is from one `.ci/run` in a clean clone of commit ac32fdc on 2026-12-25
+(signoff/cesta_cap.toml and signoff/cesta_core.toml). The corners are tt (1.2 V, 27 C), ss_cold
+(ss, 1.08 V, -20 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). Every
+transistor figure averages the crossing times of four settled periods after two skipped ones.
+The view says where a figure comes from: the schematic with the drawn core extracted (extracted
+core), the extracted core alone, the model against the transistors, or the sequencer's own bench
+and flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | View | Status |
 |---|---|---|---|---|---|---|---|
-| 12 pF sensor reading | 11.76 to 12.24 | 11.998 | 11.997 | 11.995 | pF | extracted core | met |
-| start-up to the end of the fourth period | at most 5 | 1.391 | 2.196 | 1.843 | us | extracted core | met |
-| integrator output from its reference, 16 pF | at most 0.35 | 0.237 | 0.206 | 0.281 | V | extracted core | met |
-| full-scale period, 16 pF | at most 2.5 (stretch 1.5) | 0.721 | 0.774 | 0.689 | us | extracted core | met, stretch met |
-| analog power at the full-scale rate | at most 0.36 | 0.304 | | | mW | extracted core | met (tt only) |
-| nonlinearity lambda | -0.5 to 0.5 (stretch 0.15) | 0.030 | 0.020 | -0.002 | % | extracted core | met, stretch met |
-| ratio error at 2 pF | -1 to 1 | 0.010 | -0.059 | 0.067 | % | extracted core | met |
-| ratio error at 8 pF | -1 to 1 | 0.008 | -0.019 | 0.010 | % | extracted core | met |
-| ratio error at 16 pF | -1 to 1 | -0.069 | -0.054 | -0.131 | % | extracted core | met |
-| test-mode ratio M | 0.49 to 0.51 | 0.50008 | 0.50008 | 0.50072 | | extracted core, selects from cesta_seq | met |
-| the same, four fixed-seed mismatch samples a corner | 0.49 to 0.51 | 0.49998 to 0.50017 | 0.50002 to 0.50020 | 0.50045 to 0.50147 | | extracted core, selects from cesta_seq | met |
-| integrator phase margin | at least 55 | 66.7 | 68.5 | 64.0 | deg | schematic op-amp | met |
-| control-loop phase margin | at least 45 | 63.4 | 65.2 | 59.1 | deg | schematic blocks | met |
-| control-loop phase margin, core alone | at least 45 | 60.0 | 61.2 | 56.0 | deg | extracted core | met |
-| model period against transistors, 8 pF | -2 to 2 | -0.135 | -0.067 | -0.323 | % | model | met |
+| 12 pF sensor reading | 11.76 to 12.24 | 11.994 | 11.993 | 11.987 | pF | extracted core | met |
+| start-up to the end of the fourth period | at most 5 | 2.126 | 2.200 | 1.834 | us | extracted core | met |
+| integrator output from its reference, 16 pF | at most 0.35 | 0.254 | 0.222 | 0.302 | V | extracted core | met |
+| full-scale period, 16 pF | at most 2.5 (stretch 1.5) | 0.722 | 0.775 | 0.689 | us | extracted core | met, stretch met |
+| analog power at the full-scale rate | at most 0.36 | 0.315 | | | mW | extracted core | met (tt only) |
+| nonlinearity lambda | -0.5 to 0.5 (stretch 0.15) | 0.047 | 0.037 | 0.044 | % | extracted core | met, stretch met |
+| ratio error at 2 pF | -1 to 1 | -0.046 | -0.148 | 0.031 | % | extracted core | met |
+| ratio error at 8 pF | -1 to 1 | -0.027 | -0.055 | -0.029 | % | extracted core | met |
+| ratio error at 16 pF | -1 to 1 | -0.109 | -0.092 | -0.207 | % | extracted core | met |
+| test-mode ratio M | 0.49 to 0.51 | 0.50004 | 0.50002 | 0.50075 | | extracted core, selects from cesta_seq | met |
+| the same, four fixed-seed mismatch samples a corner | 0.49 to 0.51 | 0.50001 to 0.50027 | 0.50003 to 0.50022 | 0.50036 to 0.50107 | | extracted core, selects from cesta_seq | met |
+| integrator phase margin, worst load | at least 55 | 66.4 | 69.0 | 63.4 | deg | schematic op-amp | met |
+| control-loop phase margin, worst selection | at least 45 | 61.2 | 60.7 | 59.8 | deg | extracted core | met |
+| the same, core alone | at least 45 | 60.7 | 59.0 | 59.3 | deg | extracted core | met |
+| VRST buffer phase margin, worst selection | at least 45 | 64.8 | 68.6 | 62.9 | deg | schematic | met |
+| model period against transistors, 8 pF | -2 to 2 | -0.131 | -0.060 | -0.311 | % | model | met |
 | sequencer bench failures | 0 | 0 | | | | Icarus, around the model | met |
 | unknown outputs after reset | 0 | 0 | | | | Icarus | met |
 | setup slack, slow and fast corner, 5% derate | at least 0 | 1.671 and 1.867 | | | ns | routed sequencer | met |
@@ -118,25 +121,66 @@ the sequencer's own bench and flow.
 | route and antenna violations | 0 | 0 | | | | routed sequencer | met |
 
 Both configurations ended SIGNOFF PASS, with every row met at every corner and the four planted
-faults caught. In the same run the model's period at 8 pF was 512.05, 560.58 and 479.15 ns
-against 512.74, 560.95 and 480.70 ns on transistors. The sequencer counted 61, 102 and 82 clk
-cycles over two periods of the offset, reference and test phases at tt, which gives M = 0.512
-at that resolution.
+faults caught. The VRST buffer's row is the project's own. In the same run the model's period at
+8 pF was 513.22, 562.30 and 479.92 ns against 513.90, 562.64 and 481.42 ns on transistors. The
+sequencer counted 123, 206 and 164 clk cycles over four periods of the offset, reference and
+test phases at tt, which gives M = 0.494 at that resolution.
 
-The converter draws 0.304 mW at tt at the full-scale rate (fullscale bench). The drawn core
-(op-amp, control OTA with M3, C_INT and C_OFF) covers 319.5 x 143.9 um (46,008 um2). The other
+The converter draws 0.315 mW at tt at the full-scale rate (fullscale bench). The drawn core
+(op-amp, control OTA with M3, C_INT and C_OFF) covers 319.5 x 147.9 um (47,284 um2). The other
 blocks are not drawn yet, so the converter's area is not known. The sequencer has 726 cells
 after placement and routing.
+
+## Stability
+
+The stability benches break each loop with a double injection on the real multiplexer,
+capacitors and pin loads, at every selection that a frame or the lambda measurement uses, with
+100 ohm and 500 ohm leads. The control loop is broken at X between the core and the
+multiplexer. The table gives its margin in degrees from stab_ctl (the converter's loop with the
+extracted core, in the run named under Specification) at tt / ss_cold / ff_hot. In the offset
+phase nothing is selected and the loop gain stays below unity at tt and ss_cold. Where the
+sensor is not selected, a 16 pF sensor stays on the pins.
+
+| Selection | 100 ohm leads | 500 ohm leads |
+|---|---|---|
+| offset | no crossover / no crossover / 90.3 | no crossover / no crossover / 90.3 |
+| reference | 70.3 / 68.0 / 70.2 | 70.4 / 68.0 / 70.3 |
+| test | 82.6 / 78.6 / 83.4 | 82.7 / 78.7 / 83.4 |
+| reference and test | 66.2 / 64.4 / 65.9 | 66.3 / 64.5 / 65.9 |
+| 1 pF sensor | 107.7 / 108.0 / 104.1 | 107.5 / 107.8 / 103.9 |
+| 8 pF sensor | 71.0 / 70.8 / 68.7 | 68.7 / 68.5 / 66.5 |
+| 16 pF sensor | 64.5 / 64.1 / 62.8 | 61.6 / 61.1 / 59.9 |
+| 8 pF sensor and reference | 65.2 / 64.5 / 63.7 | 64.5 / 63.8 / 63.0 |
+| 16 pF sensor and reference | 62.6 / 62.0 / 61.2 | 61.2 / 60.7 / 59.8 |
+
+The same deck on the extracted core alone with bench bias (stab_core) reads 0.1 to 1.7 degrees
+lower, 59.0 degrees at its worst (16 pF sensor and reference, 500 ohm, ss_cold). The crossover
+is 3.8 to 4.2 MHz in the worst case and falls to about 0.7 MHz with a 1 pF sensor. With a 1 pF
+sensor and 3 pF pads the loop does not reach the hold at V_CTL before X empties: V_INT comes
+within 16 to 19 mV of V_CTL and then ramps on, while X still reaches ground well before the trip
+(under 0.08 mV), and V_INT dips 102 to 124 mV below V_CTL after M3's release, inside the 150 mV
+budget (doc/pickup.md, `make pickup`). The integrator's worst case is the offset phase with a
+1 pF sensor on the pins, and the VRST buffer's is the 8 pF sensor joined to the reference in
+reset, where every selection lies within 0.1 degrees.
 
 ## Sensor and leads
 
 Each sensor pin must see no more than 3 pF to ground (pad, ESD, bond and lead) in the figures
 below, and the benches load every pin with exactly that and 100 ohm of lead. The plate shorts
 discharge the sensor through both leads in every reset, so the lead resistance sets an error at
-16 pF. `make leads` swept fullscale at tt and ss_cold with 100, 250, 500 and
-1000 ohm a lead at commit ce2b4ab (schematic with the extracted core, doc/leads.md). ratio_16p
-read -0.07, -0.18, -0.46 and -1.73% at tt and -0.05, -0.12, -0.33 and -1.32% at ss_cold. You
-should keep each lead at 500 ohm or less, which holds ratio_16p within 1%.
+16 pF, and the leads sit inside the control loop, so they also cost phase margin. `make leads`
+swept fullscale and the control loop's worst-case margin at every corner with 100, 250, 500 and
+1000 ohm a lead (schematic with the extracted core, doc/leads.md, commits f566d35 and 853b659).
+
+| Lead (ohm) | ratio_16p tt / ss_cold / ff_hot (%) | control-loop margin, worst selection, tt / ss_cold / ff_hot (deg) |
+|---|---|---|
+| 100 | -0.11 / -0.09 / -0.21 | 62.6 / 62.0 / 61.2 |
+| 250 | -0.24 / -0.17 / -0.38 | 62.0 / 61.4 / 60.6 |
+| 500 | -0.56 / -0.42 / -0.77 | 61.2 / 60.7 / 59.8 |
+| 1000 | -1.90 / -1.46 / -2.47 | 58.4 / 57.8 / 56.8 |
+
+You should keep each lead at 500 ohm or less. ratio_16p at ff_hot sets that limit, and the
+control loop keeps 59.8 degrees or more there, against the specification's 45.
 
 ## Plots
 

@@ -418,3 +418,16 @@ at tt unless an entry names another view or corner.
   8 cores: the spec check 1220 s and the faults 340 s. The converter runs took 8,348
   core-seconds, 3727 of them the 15 test-mode runs, and the model bench 185 to 225 s a corner.
   Every row was met at every corner and both configurations ended SIGNOFF PASS.
+- Before the class-AB op-amp (commit 44ea6e3), convert was run once at tt on each netlist of the
+  core, two runs at a time on a shared 8-core machine. The schematic core gave offset, reference
+  and sensor periods of 295.56, 503.45 and 606.49 ns and read 11.996 pF in 562 s for 14.4 us
+  (39.0 s per simulated us); the extracted core gave 296.55, 504.49 and 607.56 ns and 11.997 pF
+  in 697 s (48.4 s per simulated us).
+- The `.ci/run` of ac32fdc (four periods in every phase, sequencer-timed phases, the stability
+  sweeps, stab_vrst) took 41.5 minutes on 8 cores while three sweep runs shared the machine: the
+  spec check 2079 s, the faults 262 s and cesta_core 150 s. The converter and stability runs
+  took 15,400 core-seconds at 38 to 52 s per simulated microsecond, against about 24 s in a
+  convert run at tt on a lightly loaded machine (290 s for 12.1 us), so the machine alone would
+  take roughly 30 minutes. The runs simulated 12.2 us (convert), 12.9 us (fullscale), 10.3 us
+  (ratio), 16.5 us (lambda) and 10.7 us (testmode) at tt, against 11.3, 13.6, 9.8, 15.5 and
+  about 10.7 us with two periods and fixed phase times.

@@ -49,13 +49,14 @@ kit's models with the extracted core and the other blocks on their schematics:
 The transistor period is the mean of the last four periods, with two settling periods after
 1.2 us of start-up. The model runs without jitter for the comparison, because ngspice's devices
 are silent in a transient. The bench prints period_error_pct, the model against the transistors
-at 8 pF. It took 185 to 225 s a corner on one core. The sign-off run of ce2b4ab gave:
+at 8 pF. It took 185 to 225 s a corner on one core at commit ce2b4ab. The sign-off run of ac32fdc
+gave:
 
 | Corner | Transistor period (ns) | Model period (ns) | Error (%) |
 |---|---|---|---|
-| tt | 512.74 | 512.05 | -0.135 |
-| ss_cold | 560.95 | 560.58 | -0.067 |
-| ff_hot | 480.70 | 479.15 | -0.323 |
+| tt | 513.90 | 513.22 | -0.131 |
+| ss_cold | 562.64 | 562.30 | -0.060 |
+| ff_hot | 481.42 | 479.92 | -0.311 |
 
 The terms were checked against the waveforms of the lambda bench at tt (8 pF sensor phase), at
 commit 3f9710e, before the phase logic's delay line was changed.
@@ -69,7 +70,8 @@ The planted fault tests/faults/vrst_tap_length.patch draws the short VRST tap se
 instead of 1.35 um. On a patched copy at tt (`signoff sim` of the model bench, with the cells of
 ce2b4ab) the model bench read V_CM 0.4634 V instead of 0.4994 V and VRST 92 mV above it, and the
 model period moved from 512.05 to 484.40 ns, within 0.41% of the transistors. The convert bench
-then read 12.393 pF at tt, so function_tt catches it with one run. The same tap ten times too
+then read 12.393 pF at tt, so function_tt catches it with one run (12.391 pF in the sign-off run
+of ac32fdc). The same tap ten times too
 long read 12.210 pF, inside function_tt, and was caught only by ratio_2p (+5.6 to +5.8% at
 commit 3f9710e), whose three runs took twice as long in the fault check.
 
