@@ -242,15 +242,18 @@ These cases came out of those runs.
    * - DR23
      - Two of sixteen whole-circuit runs at unbenched values stopped with "timestep too small"
        (a lambda pair of 5.6 and 8 pF at ss_cold at 0.75 us, shorted sensor pins at tt at
-       6.8 us), and a sign-off run of the four-period benches stopped convert and testmode at
-       tt at 2.61 us. Newton iterates put the floating stack nodes of the kit's gates in the
-       phase logic at tens of volts.
+       6.8 us). A sign-off run of the four-period benches stopped convert and testmode at tt at
+       2.61 us, and a first sweep with own gates stopped convert with 10 pF at tt at 6.80 us.
+       One trial step spanned the flip of the phase latch as the comparator output rose
+       slowly through mid-supply, and the first Newton iterate, multiplied by each stage's gain
+       in a model without voltage limiting, reached thousands of volts and a NaN.
      - major
      - The phase logic is built from own gates at the kit cells' sizes, with a minimum device on
-       every series stack node that holds it whenever its stack is off, and a wire estimate on
-       every node. The three stops ran through.
+       every series stack node and a wire estimate on every node, and the latch's input, pass
+       gate and output and the S2 gate carry the smallest MIM square (about 7 fF), which adds
+       about 0.24 ns to each edge. Every stop above ran through.
      - ``make sweep`` (convert at 1, 3, 6, 10 and 14 pF, the lambda pair, shorted and open
-       pins, three corners) and its record doc/sweep.md. Every converter bench in CI.
+       pins, three corners): 24 runs without a stop (doc/sweep.md). Every converter bench in CI.
    * - DR30
      - The VRST buffer had no stability bench. With the reset's load it read 52.3, 56.0 and
        50.5 degrees at tt, ss_cold and ff_hot, the follower's output pole close to the
