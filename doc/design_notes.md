@@ -363,7 +363,8 @@ at tt unless an entry names another view or corner.
   (the re-compensated control loop), `make sweep` at 6cd7faf ran all 24 runs without a
   simulator stop (doc/sweep.md): every sensor read within -0.19% to +0.02% of its value,
   lambda read 0.002% to 0.028%, the open sensor 1.2 fF or less, and the shorted pins stopped
-  OSC at the sensor phase's select change at every corner.
+  OSC at the sensor phase's select change at every corner. `make sim BENCH=convert CORNER=tt`
+  at 4b43653 read 11.994 pF (offset 305.72 ns, reference 514.49 ns, sensor 617.91 ns).
 
 ## Sequencer in the transistor runs
 
