@@ -429,6 +429,8 @@ at tt unless an entry names another view or corner.
   spec check 2079 s, the faults 262 s and cesta_core 150 s. The converter and stability runs
   took 15,400 core-seconds at 38 to 52 s per simulated microsecond, against about 24 s in a
   convert run at tt on a lightly loaded machine (290 s for 12.1 us), so the machine alone would
-  take roughly 30 minutes. The runs simulated 12.2 us (convert), 12.9 us (fullscale), 10.3 us
+  take roughly 30 minutes. A second `.ci/run` in a clean clone of 881100e (the same circuit and
+  benches, documents changed) on the machine alone took 25.2 minutes: the spec check 1078 s, the
+  faults 264 s and cesta_core 158 s, with every figure equal to the first run's. The runs simulated 12.2 us (convert), 12.9 us (fullscale), 10.3 us
   (ratio), 16.5 us (lambda) and 10.7 us (testmode) at tt, against 11.3, 13.6, 9.8, 15.5 and
   about 10.7 us with two periods and fixed phase times.
