@@ -53,6 +53,13 @@ proc periods::ratio {phases label} {
     return [expr {([period $phases $label] - $offset) / ($reference - $offset)}]
 }
 
+# Four-measurement nonlinearity in percent: reference and sensor against the two joined
+proc periods::lambda_pct {phases} {
+    set offset [period $phases offset]
+    set sum [expr {[period $phases reference] + [period $phases sensor] - 2.0 * $offset}]
+    return [expr {100.0 * ($sum / ([period $phases joined] - $offset) - 1.0)}]
+}
+
 # Print watch figures of the measured periods of one phase
 proc periods::watch {table phases label vdd} {
     set times [wave::column $table time]
@@ -187,9 +194,7 @@ proc periods::report {bench folder vdd} {
             puts [format "power_mw = %.5f" [expr {1000.0 * $vdd * $current}]]
         }
         lambda {
-            set offset [period $phases offset]
-            set sum [expr {[period $phases reference] + [period $phases sensor] - 2.0 * $offset}]
-            puts [format "lambda_pct = %.5f" [expr {100.0 * ($sum / ([period $phases joined] - $offset) - 1.0)}]]
+            puts [format "lambda_pct = %.5f" [lambda_pct $phases]]
             set reading [expr {$reference * [ratio $phases sensor]}]
             puts [format "error_8p_pct = %.4f" [expr {100.0 * ($reading / [dict get $values sensor_nominal_pf] - 1.0)}]]
         }

@@ -83,9 +83,7 @@ proc sweep::report {bench folder vdd} {
                 puts [format "error_pct = %.4f" [expr {100.0 * ($reading / $nominal - 1.0)}]]
             }
             if {$bench eq "lambda"} {
-                set offset [periods::period $phases offset]
-                set sum [expr {[periods::period $phases reference] + [periods::period $phases sensor] - 2.0 * $offset}]
-                puts [format "lambda_pct = %.5f" [expr {100.0 * ($sum / ([periods::period $phases joined] - $offset) - 1.0)}]]
+                puts [format "lambda_pct = %.5f" [periods::lambda_pct $phases]]
             }
         }
         short {
