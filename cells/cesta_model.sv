@@ -1,7 +1,7 @@
 // cesta_top real-number model
 
 `timescale 1ps/1fs
-module cesta_model (input wire sel_sns, input wire sel_ref, input wire sel_tst, output reg osc);
+module cesta_model (input wire en, input wire sel_sns, input wire sel_ref, input wire sel_tst, output reg osc);
   real c_sensor;
   real i_ref;
   real period;
@@ -133,6 +133,12 @@ module cesta_model (input wire sel_sns, input wire sel_ref, input wire sel_tst, 
       if (i_ref <= 0.0) begin
         osc = 1'b0;
         wait (i_ref > 0.0);
+      end
+
+      // Power down at the start of a reset; a transfer under way runs to its end
+      if (en !== 1'b1) begin
+        osc = 1'b0;
+        wait (en === 1'b1);
       end
       reset_time = reset(i_ref);
       if (jitter_on != 0 && jitter_reset > 0.0)

@@ -37,7 +37,7 @@ module seq_tb;
         .sel_sns(sel_sns), .sel_ref(sel_ref), .sel_tst(sel_tst), .sdo(sdo)
     );
 
-    cesta_model model (.sel_sns(model_sns), .sel_ref(model_ref), .sel_tst(model_tst), .osc(osc));
+    cesta_model model (.en(1'b1), .sel_sns(model_sns), .sel_ref(model_ref), .sel_tst(model_tst), .osc(osc));
 
     always #(CLOCK_PS / 2) clk = ~clk;
 
