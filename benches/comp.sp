@@ -8,7 +8,7 @@ vcmc vcmc 0 dc {vcm_level}
 * both start after 200 ns at the low level, so the zero start of uic has settled
 vslow inp_slow 0 pwl(0 {vcm_level-0.1} 200n {vcm_level-0.1} 2.2u {vcm_level+0.1} 4.2u {vcm_level-0.1})
 ibias_slow vdd ibn_slow dc 10u
-xslow inp_slow vcmc out_slow ibn_slow vdd 0 cesta_comp
+xslow inp_slow vcmc out_slow ibn_slow 0 vdd vdd 0 cesta_comp
 * phase-logic latch input and wire
 xload_slow q_slow out_slow en_slow vdd 0 sg13g2_dlhq_1
 ven_slow en_slow 0 dc {vdd}
@@ -16,7 +16,7 @@ ven_slow en_slow 0 dc {vdd}
 * fast triangle, 5 mV/ns as at the trip in the converter
 vfast inp_fast 0 pwl(0 {vcm_level-0.1} 200n {vcm_level-0.1} 240n {vcm_level+0.1} 280n {vcm_level-0.1})
 ibias_fast vdd ibn_fast dc 10u
-xfast inp_fast vcmc out_fast ibn_fast vdd 0 cesta_comp
+xfast inp_fast vcmc out_fast ibn_fast 0 vdd vdd 0 cesta_comp
 xload_fast q_fast out_fast en_fast vdd 0 sg13g2_dlhq_1
 ven_fast en_fast 0 dc {vdd}
 

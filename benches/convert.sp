@@ -1,6 +1,7 @@
 convert: 12 pF sensor read by the three-signal method
 .include cells/cesta_top.spice
 .include benches/include/harness.sp
+.include benches/include/enabled.sp
 .include benches/include/frame.sp
 VDD vdd 0 pwl(0 0 100n {vdd})
 

@@ -1,6 +1,7 @@
 fullscale: 16 pF sensor, window, period and power
 .include cells/cesta_top.spice
 .include benches/include/harness.sp
+.include benches/include/enabled.sp
 .include benches/include/frame.sp
 VDD vdd 0 pwl(0 0 100n {vdd})
 

@@ -1,6 +1,7 @@
 pickup: control loop at release with a 1 pF sensor and its pads
 .include cells/cesta_top.spice
 .include benches/include/harness.sp
+.include benches/include/enabled.sp
 VDD vdd 0 pwl(0 0 100n {vdd})
 
 * offset through start-up, then two reference and three sensor periods at ss_cold

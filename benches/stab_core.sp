@@ -26,7 +26,7 @@ cbias_ota ib_ota 0 0.2p
 iref VDD s dc 20u
 
 * core, released, and the comparator input
-xcore vcm vctl s vint x_core coff VDD 0 ib_opa ib_ota VDD 0 cesta_core
+xcore vcm vctl s vint x_core coff VDD 0 ib_opa ib_ota 0 VDD VDD 0 cesta_core
 ccomparator vint 0 60f
 
 * C_OFF held low by the phase logic's two pull-downs
@@ -44,7 +44,7 @@ vs2 s2 0 dc 0
 vpre pre 0 dc 0
 
 * multiplexer and on-chip capacitors, the bus is the sensor's pickup pin
-xmux sel_sns sel_ref sel_tst s3 rst s2 pre x sns_b s VRST VPRE sns_a ref_a tst_a VDD 0 cesta_mux
+xmux sel_sns sel_ref sel_tst s3 rst s2 pre x sns_b s VRST VPRE sns_a ref_a tst_a 0 VDD 0 cesta_mux
 xcaps ref_a tst_a sns_b 0 cesta_caps
 
 * sensor behind its leads, pad, ESD and bond on each pin

@@ -15,12 +15,12 @@ rref iref 0 1meg
 cref iref 0 1p
 
 * bias, source and comparator
-xbias iref vcm vctl vcmc vrst vrst vpre ib_opa ib_ota ib_cmp ib_src VDD 0 cesta_bias
+xbias iref vcm vctl vcmc vrst vrst vpre ib_opa ib_ota ib_cmp ib_src 0 VDD VDD 0 cesta_bias
 xiref s ib_src s3 s3b rst rstb VDD 0 cesta_iref
-xcmp vint vcmc cmp ib_cmp VDD 0 cesta_comp
+xcmp vint vcmc cmp ib_cmp 0 VDD VDD 0 cesta_comp
 
 * core, released
-xcore vcm vctl s vint x_core coff VDD 0 ib_opa ib_ota VDD 0 cesta_core
+xcore vcm vctl s vint x_core coff VDD 0 ib_opa ib_ota 0 VDD VDD 0 cesta_core
 
 * C_OFF held low by the phase logic's two pull-downs
 xrcoff coff 0 0 rppd w=0.5u l=35u b=0
@@ -39,7 +39,7 @@ vs2 s2 0 dc 0
 vpre pre 0 dc 0
 
 * multiplexer and on-chip capacitors, the bus is the sensor's pickup pin
-xmux sel_sns sel_ref sel_tst s3 rst s2 pre x sns_b s vrst vpre sns_a ref_a tst_a VDD 0 cesta_mux
+xmux sel_sns sel_ref sel_tst s3 rst s2 pre x sns_b s vrst vpre sns_a ref_a tst_a 0 VDD 0 cesta_mux
 xcaps ref_a tst_a sns_b 0 cesta_caps
 
 * sensor behind its leads, pad, ESD and bond on each pin
@@ -103,7 +103,7 @@ xsensor16_reference_rlimit_current vdd transfer_loop sel_sns=1 sel_ref=1 r_lead=
 vctl_off vctl_off 0 dc {vctl_level}
 vabove vint_high vctl_off dc 40m
 iota_off vdd ibias_off dc 10u
-xota_off vint_high vctl_off x_off vdd 0 ibias_off vdd 0 cesta_ota
+xota_off vint_high vctl_off x_off vdd 0 ibias_off 0 vdd 0 cesta_ota
 vx_off x_off 0 dc {vcm_level}
 
 .control

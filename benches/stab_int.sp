@@ -20,7 +20,7 @@ rtap VCM inp 10k
 
 * op-amp through vsense, and C_INT, eight 1 pF units
 vsense VDD vdd_amp dc 0
-xamp inp s a ib_opa vdd_amp 0 cesta_opamp
+xamp inp s a ib_opa 0 vdd_amp vdd_amp 0 cesta_opamp
 xcint1 b s cap_cmim w=25.8u l=25.8u
 xcint2 b s cap_cmim w=25.8u l=25.8u
 xcint3 b s cap_cmim w=25.8u l=25.8u
@@ -53,7 +53,7 @@ vcoffo coffo 0 dc {transfer*vdd}
 xiref s ib_src s3 s3b rst rstb VDD 0 cesta_iref
 
 * control OTA and M3 on V_INT, released in transfer and clamped in reset
-xota b VCTL x rel relb ib_ota VDD 0 cesta_ota
+xota b VCTL x rel relb ib_ota 0 VDD 0 cesta_ota
 
 * phase state: transfer is S3 closed, reset is the shorts and S2 closed after the precharge
 vsel_sns sel_sns 0 dc {sel_sns*vdd}
@@ -69,7 +69,7 @@ vrel rel 0 dc {transfer*vdd}
 vrelb relb 0 dc {(1-transfer)*vdd}
 
 * multiplexer and on-chip capacitors, the bus is the sensor's pickup pin
-xmux sel_sns sel_ref sel_tst s3 rst s2 pre x sns_b s VRST VPRE sns_a ref_a tst_a VDD 0 cesta_mux
+xmux sel_sns sel_ref sel_tst s3 rst s2 pre x sns_b s VRST VPRE sns_a ref_a tst_a 0 VDD 0 cesta_mux
 xcaps ref_a tst_a sns_b 0 cesta_caps
 
 * sensor behind its leads, pad, ESD and bond on each pin

@@ -12,7 +12,7 @@ rref iref_pin 0 1meg
 cref iref_pin 0 1p
 
 * bias cell, block bias outputs into diode-level loads
-xbias iref_pin vcm vctl vcmc vrst vrst_sense vpre ib_opa ib_ota ib_cmp ib_src VDD 0 cesta_bias
+xbias iref_pin vcm vctl vcmc vrst vrst_sense vpre ib_opa ib_ota ib_cmp ib_src 0 VDD VDD 0 cesta_bias
 vload_opa ib_opa 0 0.6
 vload_ota ib_ota 0 0.6
 vload_cmp ib_cmp 0 0.6
@@ -23,7 +23,7 @@ vprobe vrst_sense vrst dc 0 ac {probe_voltage}
 iprobe 0 vrst_sense dc 0 ac {probe_current}
 
 * multiplexer held in reset: the plate shorts closed, S3 open, S2 closed or the bus on VPRE
-xmux sel_sns sel_ref sel_tst s3 rst s2 pre x bus s vrst vpre sns_a ref_a tst_a VDD 0 cesta_mux
+xmux sel_sns sel_ref sel_tst s3 rst s2 pre x bus s vrst vpre sns_a ref_a tst_a 0 VDD 0 cesta_mux
 xcaps ref_a tst_a bus 0 cesta_caps
 vphase_s3 s3 0 0
 vphase_rst rst 0 {vdd}

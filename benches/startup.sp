@@ -1,6 +1,7 @@
 startup: supply ramp to the end of the fourth period
 .include cells/cesta_top.spice
 .include benches/include/harness.sp
+.include benches/include/enabled.sp
 VDD vdd 0 pwl(0 0 1u {vdd})
 
 * 1 us supply ramp from zero in the offset phase

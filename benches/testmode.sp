@@ -1,6 +1,7 @@
 testmode: 4 pF test capacitor against the 8 pF reference, selects from the sequencer
 .include cells/cesta_top.spice
 .include benches/include/harness.sp
+.include benches/include/enabled.sp
 VDD vdd 0 pwl(0 0 100n {vdd})
 
 * 12 pF sensor left on the pins

@@ -1,6 +1,6 @@
 * cesta_comp comparator
 
-.subckt cesta_comp INP INM OUT IBN VDD VSS
+.subckt cesta_comp INP INM OUT IBN PD PDB VDD VSS
 
 * bias mirror
 * The mirror's output resistance is only about 200 kohm, so the reference device
@@ -54,6 +54,11 @@ xmp OUT C VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u 
 * minimum, drives one switch gate
 xmnb OUTB OUT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmpb OUTB OUT VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* power-down clamps
+* C would float between two devices that are off and leave the output inverter half on.
+xmpdc C PDB VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u  ; OUT low in power-down
+xmpdi INP PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; V_INT low, the op-amp output floats when off
 
 * wire estimate
 * The regenerating nodes carry at least 4 fF. With 1 to 2 fF the kit's models stopped the

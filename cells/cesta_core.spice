@@ -1,9 +1,9 @@
 * cesta_core integrator, control loop and charge capacitors
 
-.subckt cesta_core VCM VCTL S VINT X COFF REL RELB IB_OPA IB_OTA VDD VSS
+.subckt cesta_core VCM VCTL S VINT X COFF REL RELB IB_OPA IB_OTA PD PDB VDD VSS
 
 * integrator
-XOPA VCM S VINT IB_OPA VDD VSS cesta_opamp
+XOPA VCM S VINT IB_OPA PD PDB VDD VSS cesta_opamp
 
 * C_INT, eight 1 pF units
 * 8 pF keeps the feedback factor near 0.3 with 16 pF and the pads on S
@@ -20,6 +20,6 @@ XCI8 VINT S cap_cmim w=25.8u l=25.8u
 XCOF S COFF cap_cmim w=25.8u l=25.8u
 
 * control OTA and series NMOS
-XOTA VINT VCTL X REL RELB IB_OTA VDD VSS cesta_ota
+XOTA VINT VCTL X REL RELB IB_OTA PD VDD VSS cesta_ota
 
 .ends cesta_core

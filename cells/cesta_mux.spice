@@ -1,6 +1,6 @@
 * cesta_mux capacitor selects, plate shorts and bus switches
 
-.subckt cesta_mux SEL_SNS SEL_REF SEL_TST S3 RST S2 PRE X BUS S VRST VPRE SNS_A REF_A TST_A VDD VSS
+.subckt cesta_mux SEL_SNS SEL_REF SEL_TST S3 RST S2 PRE X BUS S VRST VPRE SNS_A REF_A TST_A PD VDD VSS
 
 * select drivers from the pins
 XIS1 SNB SEL_SNS VDD VSS sg13g2_inv_1
@@ -55,6 +55,12 @@ XMHRD REF_A GHB REF_A VSS sg13_lv_nmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=
 XMHT TST_A GH BUS VSS sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMHTD TST_A GHB TST_A VSS sg13_lv_nmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMHBD BUS GHB BUS VSS sg13_lv_nmos w=15u l=0.3u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u  ; bus-side dummy for the three shorts
+
+* power-down clamps
+* The bus goes low through S2 and VRST, and the plates with it through their shorts. X and S
+* would float.
+XMPDX X PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; leaks under 1 nA at ff_hot, far below I_REF
+XMPDS S PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire estimates
 CW1 X VSS 30f

@@ -1,6 +1,6 @@
 * cesta_opamp integrator op-amp
 
-.subckt cesta_opamp INP INM OUT IBN VDD VSS
+.subckt cesta_opamp INP INM OUT IBN PD PDB VDD VSS
 
 * Mirrored devices share one finger width (5 um in the NMOS bias and tail, 2.5 um in the PMOS
 * mirrors and the sink) and scale by ng, because the kit's models move the current density with
@@ -47,5 +47,11 @@ xrbias nbias ngate VSS rppd w=0.5u l=30u b=9
 xrnull first zero VSS rppd w=1u l=22u b=0
 * 0.6 pF gives about 67 MHz at ss_cold with 22 uA in the tail, bottom plate on OUT
 xcmiller zero OUT cap_cmim w=20u l=20u
+
+* power-down clamps
+* With the tail off, first and the mirror float, and first settled near mid-supply with the
+* drive half on, about 0.17 mA into the held output at tt.
+xmoff_first first PDB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drive off, L 0.5 um so its gate via sits over the finger
+xmoff_sink ngate PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; sink off
 
 .ends cesta_opamp

@@ -1,6 +1,6 @@
 * cesta_ota control OTA and series NMOS
 
-.subckt cesta_ota VINT VCTL X REL RELB IBN VDD VSS
+.subckt cesta_ota VINT VCTL X REL RELB IBN PD VDD VSS
 
 * bias diode and sinks
 XMBIAS IBN IBN VSS VSS sg13_lv_nmos w=10u l=2u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u  ; 1 um fingers like the 1 uA sinks, so narrow-width shifts cancel
@@ -41,6 +41,7 @@ XMHOLD_ZERO ZERO RELB MIRROR VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=
 
 * series NMOS and its blocking switch
 XM3 X GATE SOURCE3 VSS sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u  ; with its switch about 85 ohm at the 0.7 V ceiling at ss_cold, L 0.13 um for the highest Vt at ff_hot
+XMOFF_GATE GATE PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; M3's gate at ground in power-down
 XMBLOCK SOURCE3 REL VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  ; full VDD on its gate, a small part of the on resistance
 
 .ends cesta_ota

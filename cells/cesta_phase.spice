@@ -1,6 +1,6 @@
 * cesta_phase phase logic
 
-.subckt cesta_phase CMP S3 S3B RST RSTB S2 PRE REL RELB COFF OSC VDD VSS
+.subckt cesta_phase CMP S3 S3B RST RSTB S2 PRE REL RELB COFF OSC ENABLE DOWN DOWNB VDD VSS
 
 * Every gate here is built from the kit cell's own transistors rather than instanced from the
 * kit. Each series stack node gets a minimum device to the other rail on the gate of the stack
@@ -8,14 +8,59 @@
 * estimate. A floating stack node in the kit's or2 reached -1.5e7 V in a Newton step and stopped
 * a run on a NaN (doc/design_notes.md, Simulator stops).
 
+* power-down control
+* ENABLE falls in any phase. A new transfer is refused at once, but one under way keeps the
+* analog blocks and the comparator until DOWN rises about 35 ns later, so OSC never carries a
+* pulse shorter than 20 ns. ADMIT = READY and (ENI or P).
+xeni0n ENABLEB ENABLE VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u  ; as the kit's inv_1
+xeni0p ENABLEB ENABLE VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.286p ad=0.286p ps=2.36u pd=2.36u  ; as the kit's inv_1
+xeni1n ENI ENABLEB VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u  ; as the kit's inv_1
+xeni1p ENI ENABLEB VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.286p ad=0.286p ps=2.36u pd=2.36u  ; as the kit's inv_1
+* about 100 kohm into 0.54 pF, 25 ns or more to the inverter's threshold at ff_hot
+xrdown ENI ENR VSS rppd w=0.5u l=192u b=0
+xcdown ENR VSS cap_cmim w=19u l=19u
+xdw0n DOWNI ENR VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u  ; small, low crossing current on the slow RC edge
+xdw0p DOWNI ENR VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u  ; small, low crossing current on the slow RC edge
+xdw1n DOWNB DOWNI VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u  ; as the kit's inv_1
+xdw1p DOWNB DOWNI VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u  ; as the kit's inv_1
+* about 35 um of switch gates, among them the ladders' PMOS switches
+xdw2n DOWN DOWNB VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=4 as=0.7844p ad=0.5624p ps=6.56u pd=4.48u  ; as the kit's inv_4
+xdw2p DOWN DOWNB VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=4 as=1.187p ad=0.8512p ps=8.84u pd=6u  ; as the kit's inv_4
+* wake-up hold
+* READY follows DOWNB about 0.3 us late on its rise and at once on its fall. With the host's
+* reference starting from zero, the comparator chattered while its bias came up and put pulses of
+* 11 and 14 ns on OSC about 0.1 us after DOWN fell.
+xrwake DOWNB WR VSS rppd w=0.5u l=300u b=0  ; about 156 kohm
+xcwake VSS WR VSS VSS sg13_lv_nmos w=16u l=16u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; about 2.8 pF of gate
+xmwake WR DOWN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; clears the hold within a few ns
+xwk0n WRB WR VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u  ; small, low crossing current on the slow RC edge
+xwk0p WRB WR VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u  ; small, low crossing current on the slow RC edge
+xwk1n READY WRB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u  ; as the kit's inv_1
+xwk1p READY WRB VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u  ; as the kit's inv_1
+* ADMITB, OAI21 of READY and (ENI or P)
+xadna ADMITB READY AN VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u  ; as the kit's a21oi_1
+xadnb AN ENI VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u  ; as the kit's a21oi_1
+xadnc AN P VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u  ; as the kit's a21oi_1
+xadnt AN READY VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u  ; minimum, holds the stack node while its upper device is off
+xadpa ADMITB READY VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u  ; as the kit's a21oi_1
+xadpb AP ENI VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u  ; as the kit's a21oi_1
+xadpc ADMITB P AP VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u  ; as the kit's a21oi_1
+xadpt AP ENI VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u  ; minimum, holds the stack node while its upper device is off
+xadin ADMIT ADMITB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u  ; as the kit's inv_1
+xadip ADMIT ADMITB VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u  ; as the kit's inv_1
+
 * comparator latch, opaque while blanked
 * Transparent while EN is high. Built here rather than from the kit's latch, whose clocked
 * feedback stack leaves two nodes of about 0.3 fF floating while it is transparent; a Newton step
 * put one at 1e7 V as the comparator switched and the run stopped on a NaN. Every node here is
 * driven by an inverter or a closed gate and carries a wire estimate.
-* input inverter, the size of the kit latch's, so the comparator sees the same load
-xmdin DB CMP VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
+* input gate, CMP while ADMIT is high
+* The comparator's side is the kit latch's input inverter, so the comparator sees the same load.
+xmdin DB CMP DM VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
 xmdip DB CMP VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.286p ad=0.286p ps=2.36u pd=2.36u
+xmdan DM ADMIT VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u  ; twice the input device, so the stack pulls down as the inverter did
+xmdap DB ADMIT VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u  ; minimum, only holds DB high in power-down
+xmdat DM ADMIT VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u  ; minimum, holds the stack node while its lower device is off
 * enable inverter
 xmenn ENB EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
 xmenp ENB EN VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.218p ad=0.218p ps=1.96u pd=1.96u
@@ -250,6 +295,18 @@ cws2n S2N VSS 1f
 cwcoffo COFFO VSS 1f
 
 * wire estimate, inside the gates
+cwdm DM VSS 0.5f
+cwenableb ENABLEB VSS 0.5f
+cweni ENI VSS 1f
+cwdowni DOWNI VSS 0.5f
+cwdownb DOWNB VSS 2f
+cwdown DOWN VSS 20f
+cwan AN VSS 0.5f
+cwap AP VSS 0.5f
+cwadmitb ADMITB VSS 0.5f
+cwadmit ADMIT VSS 1f
+cwwrb WRB VSS 0.5f
+cwready READY VSS 1f
 cwpbi PBI VSS 0.5f
 cwbr1 BR1 VSS 0.5f
 cwbr2 BR2 VSS 0.5f

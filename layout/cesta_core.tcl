@@ -261,10 +261,13 @@ proc opamp_output {} {
     set sink_diode {2.5 0.5 1}
     set bias {0.5 12.51 24}
     set null {1 10.9 2}
+    set switch {0.5 0.13 1}
     mos drive pmos {*}$drive VINT first VDD VDD
+    mos drive_off pmos 1 0.5 1 first PDB VDD VDD
     group_begin
     mos sink_diode nmos {*}$sink_diode nbias nbias VSS
     mos sink nmos {*}$sink VINT ngate VSS
+    mos sink_off nmos {*}$switch ngate PD VSS
     group_end
     resistor sink_bias {*}$bias nbias ngate
     resistor null {*}$null first zero
@@ -306,6 +309,7 @@ proc ota_m3 {} {
     set block {5 0.13 4}
     set hold {2 0.13 1}
     set zero {0.5 16.5 4}
+    set switch {0.5 0.13 1}
     group_begin
     mos replica_diode nmos {*}$replica ota_mirror ota_mirror VSS
     mos m3 nmos {*}$m3 X gate source3
@@ -313,6 +317,7 @@ proc ota_m3 {} {
     mos block nmos {*}$block source3 REL VSS
     mos hold_gate nmos {*}$hold gate RELB ota_mirror
     mos hold_zero nmos {*}$hold zero_ota RELB ota_mirror
+    mos gate_off nmos {*}$switch gate PD VSS
     group_end
     resistor zero {*}$zero gate zero_ota
 }
@@ -444,7 +449,7 @@ foreach net $nets {
     rect metal3 [expr {$low($net) - 0.5}] [expr {$t - 0.2}] [expr {$high($net) + 0.5}] [expr {$t + 0.2}]
 }
 set order 0
-foreach net {VCM VCTL S VINT X COFF REL RELB IB_OPA IB_OTA VDD VSS} {
+foreach net {VCM VCTL S VINT X COFF REL RELB IB_OPA IB_OTA PD PDB VDD VSS} {
     incr order
     set t $track($net)
     box values [grid [expr {$low($net) - 0.5}]]um [grid [expr {$t - 0.2}]]um [grid [expr {$low($net) + 0.5}]]um [grid [expr {$t + 0.2}]]um

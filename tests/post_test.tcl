@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests check.tcl]
 source [file join $root benches post periods.tcl]
+source [file join $root benches post powerdown.tcl]
 source [file join $root tests cases make_waves.tcl]
 
 # Run the report and return its figures as a dict
@@ -187,6 +188,85 @@ check post_exits_nonzero {
     file mkdir $folder
     set env(SIGNOFF_DIR) $folder
     expect_error {report_figures convert $folder} "*failed*"
+}
+
+puts "post: power-down"
+proc powerdown_run {wave} {
+    set folder [file join $::work powerdown_run]
+    file delete -force $folder
+    file mkdir $folder
+    file copy -force $wave [file join $folder wave.txt]
+    set ::env(SIGNOFF_DIR) $folder
+    set handle [open |[list tclsh [file join $::root benches post powerdown.tcl]] r]
+    set output [read $handle]
+    close $handle
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+check powerdown_known {
+    set figures [powerdown_run [file join $work powerdown.txt]]
+    expect_near [dict get $figures idle_ua_transfer] 0.05 1e-4
+    expect_near [dict get $figures idle_ua_reset] 0.08 1e-4
+    expect_near [dict get $figures idle_ua] 0.08 1e-4
+    expect_near [dict get $figures iref_ua_transfer] 19.99 1e-3
+    expect_near [dict get $figures iref_ua_reset] 0.0 1e-3
+    expect_near [dict get $figures pin_mv_transfer] 10.0 1e-3
+    expect_near [dict get $figures osc_low_ns_transfer] 38.0 1.0
+    expect_near [dict get $figures osc_low_ns_reset] 0.0 1e-9
+    expect_near [dict get $figures wake_us_transfer] 0.9 0.002
+    expect_near [dict get $figures wake_us_reset] 0.635 0.002
+    expect_near [dict get $figures wake_us] 0.9 0.002
+    expect_near [dict get $figures held_mv_vint_reset] 1.0 1e-6
+    expect_near [dict get $figures held_mv_gate_transfer] 4.0 1e-6
+    expect_equal [dict get $figures short_pulses] 0
+    expect_equal [dict get $figures osc_edges_idle_transfer] 0
+}
+check powerdown_worst_both_orders {
+    set figures [powerdown_run [file join $work powerdown_swapped.txt]]
+    expect_near [dict get $figures idle_ua] 0.08 1e-4
+    expect_near [dict get $figures idle_ua_transfer] 0.08 1e-4
+    expect_near [dict get $figures wake_us] 0.835 0.002
+    expect_near [dict get $figures wake_us_reset] 0.835 0.002
+}
+check powerdown_short_pulse_counted {
+    set figures [powerdown_run [file join $work powerdown_swapped.txt]]
+    expect_equal [dict get $figures short_pulses] 1
+    expect_near [dict get $figures shortest_pulse_ns] 10.0 1.0
+    expect_equal [dict get $figures osc_edges_idle_transfer] 2
+}
+check powerdown_wrong_phase_fails {
+    set table [wave::read_table [file join $work powerdown_wrong_phase.txt]]
+    set folder [file join $work powerdown_wrong]
+    file mkdir $folder
+    file copy -force [file join $work powerdown_wrong_phase.txt] [file join $folder wave.txt]
+    expect_error {powerdown::report $folder 1.2} "*not in a transfer*"
+}
+check powerdown_missing_column_fails {
+    set folder [file join $work powerdown_columns]
+    file mkdir $folder
+    file copy -force [file join $work convert.txt] [file join $folder wave.txt]
+    expect_error {powerdown::report $folder 1.2} "*no column en*"
+}
+check powerdown_one_window_fails {
+    set folder [file join $work powerdown_one]
+    file mkdir $folder
+    write_powerdown_wave [file join $folder wave.txt] 1.2 {{1.002e-6 4.0e-6 50e-9 0 4.5e-6}} 0
+    expect_error {powerdown::report $folder 1.2} "*falls 1 times*"
+}
+check powerdown_missing_file_fails {
+    set folder [file join $work powerdown_none]
+    file mkdir $folder
+    expect_error {powerdown::report $folder 1.2} "*no waveform file*"
+}
+check powerdown_post_exits_nonzero {
+    set folder [file join $work powerdown_none]
+    set env(SIGNOFF_DIR) $folder
+    expect_error {exec tclsh [file join $root benches post powerdown.tcl]} "*powerdown:*"
 }
 
 puts "$passed passed, $failed failed"

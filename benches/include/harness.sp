@@ -6,7 +6,8 @@ IREF vbench iref_pin 20u
 RREF iref_pin 0 1meg
 CREF iref_pin 0 1p
 
-* select pins through 1 kohm with 200 ps edges
+* select and enable pins through 1 kohm with 200 ps edges
+REN en_src en 1k
 RSNS sel_sns_src sel_sns 1k
 RSEL sel_ref_src sel_ref 1k
 RTST sel_tst_src sel_tst 1k
@@ -19,7 +20,7 @@ CX lead_a lead_b {c_sensor}
 RLB lead_b sns_b {r_lead}
 CPB sns_b 0 3p
 
-XDUT vdd 0 iref_pin sns_a sns_b sel_sns sel_ref sel_tst osc cesta_top
+XDUT vdd 0 iref_pin en sns_a sns_b sel_sns sel_ref sel_tst osc cesta_top
 COSC osc 0 20f
 
 * on-chip reference and test capacitance at this corner, from a 1 V/us ramp

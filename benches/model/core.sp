@@ -5,8 +5,8 @@ VBENCH vbench 0 2.5
 IREF vbench iref 20u
 RREF iref 0 1meg
 CREF iref 0 1p
-XB iref vcm vctl vcmc vrst vrst vpre ibo ibt ibc ibs vdd 0 cesta_bias
-XC vcm vctl s vint x coff 0 vdd ibo ibt vdd 0 cesta_core
+XB iref vcm vctl vcmc vrst vrst vpre ibo ibt ibc ibs 0 vdd vdd 0 cesta_bias
+XC vcm vctl s vint x coff 0 vdd ibo ibt 0 vdd vdd 0 cesta_core
 VLC ibc 0 0.6
 VLS ibs 0 0.6
 

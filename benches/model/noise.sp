@@ -7,7 +7,7 @@ VBT vbench_t 0 2.5
 IRT vbench_t iref_t dc 20u ac 1
 RRT iref_t 0 1meg
 CRT iref_t 0 1p
-XBT iref_t vcm_t vctl_t vcmc_t vrst_t vrst_t vpre_t ibo_t ibt_t ibc_t ibs_t vdd 0 cesta_bias
+XBT iref_t vcm_t vctl_t vcmc_t vrst_t vrst_t vpre_t ibo_t ibt_t ibc_t ibs_t 0 vdd vdd 0 cesta_bias
 XIT s_t ibs_t vdd 0 0 vdd vdd 0 cesta_iref
 EST hold_t 0 vcm_t 0 1
 VST hold_t s_t 0
@@ -21,7 +21,7 @@ VBR vbench_r 0 2.5
 IRR vbench_r iref_r dc 20u ac 1
 RRR iref_r 0 1meg
 CRR iref_r 0 1p
-XBR iref_r vcm_r vctl_r vcmc_r vrst_r vrst_r vpre_r ibo_r ibt_r ibc_r ibs_r vdd 0 cesta_bias
+XBR iref_r vcm_r vctl_r vcmc_r vrst_r vrst_r vpre_r ibo_r ibt_r ibc_r ibs_r 0 vdd vdd 0 cesta_bias
 XIR s_r ibs_r 0 vdd vdd 0 vdd 0 cesta_iref
 ESR hold_r 0 vcm_r 0 1
 VSR hold_r s_r 0
@@ -35,8 +35,8 @@ VBI vbench_i 0 2.5
 IRI vbench_i iref_i 20u
 RRI iref_i 0 1meg
 CRI iref_i 0 1p
-XBI iref_i vcm_i vctl_i vcmc_i vrst_i vrst_i vpre_i ibo_i ibt_i ibc_i ibs_i vdd 0 cesta_bias
-XCI vcm_i vctl_i s_i vint_i x_i 0 0 vdd ibo_i ibt_i vdd 0 cesta_core
+XBI iref_i vcm_i vctl_i vcmc_i vrst_i vrst_i vpre_i ibo_i ibt_i ibc_i ibs_i 0 vdd vdd 0 cesta_bias
+XCI vcm_i vctl_i s_i vint_i x_i 0 0 vdd ibo_i ibt_i 0 vdd vdd 0 cesta_core
 VLCI ibc_i 0 0.6
 VLSI ibs_i 0 0.6
 CXI x_i 0 3p
@@ -52,13 +52,13 @@ VBC vbench_c 0 2.5
 IRC vbench_c iref_c 20u
 RRC iref_c 0 1meg
 CRC iref_c 0 1p
-XBC iref_c vcm_c vctl_c vcmc_c vrst_c vrst_c vpre_c ibo_c ibt_c ibc_c ibs_c vdd 0 cesta_bias
+XBC iref_c vcm_c vctl_c vcmc_c vrst_c vrst_c vpre_c ibo_c ibt_c ibc_c ibs_c 0 vdd vdd 0 cesta_bias
 VLOC ibo_c 0 0.6
 VLTC ibt_c 0 0.6
 VLSC ibs_c 0 0.6
 EIN inp_c 0 vcmc_c 0 1
 VIN inp_c inp dc 0 ac 1
-XCMP inp vcmc_c out_c ibc_c vdd 0 cesta_comp
+XCMP inp vcmc_c out_c ibc_c 0 vdd vdd 0 cesta_comp
 XLD load_c out_c vdd 0 sg13g2_inv_1
 
 .control

@@ -7,7 +7,7 @@ VBT vbench_t 0 2.5
 IRT vbench_t iref_t 20u
 RRT iref_t 0 1meg
 CRT iref_t 0 1p
-XBT iref_t vcm_t vctl_t vcmc_t vrst_t vrst_t vpre_t ibo_t ibt_t ibc_t ibs_t vdd 0 cesta_bias
+XBT iref_t vcm_t vctl_t vcmc_t vrst_t vrst_t vpre_t ibo_t ibt_t ibc_t ibs_t 0 vdd vdd 0 cesta_bias
 XIT s_t ibs_t vdd 0 0 vdd vdd 0 cesta_iref
 EST hold_t 0 vcm_t 0 1
 VST hold_t s_t 0
@@ -17,7 +17,7 @@ VBR vbench_r 0 2.5
 IRR vbench_r iref_r 20u
 RRR iref_r 0 1meg
 CRR iref_r 0 1p
-XBR iref_r vcm_r vctl_r vcmc_r vrst_r vrst_r vpre_r ibo_r ibt_r ibc_r ibs_r vdd 0 cesta_bias
+XBR iref_r vcm_r vctl_r vcmc_r vrst_r vrst_r vpre_r ibo_r ibt_r ibc_r ibs_r 0 vdd vdd 0 cesta_bias
 XIR s_r ibs_r 0 vdd vdd 0 vdd 0 cesta_iref
 ESR hold_r 0 vcm_r 0 1
 VSR hold_r s_r 0

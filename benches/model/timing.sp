@@ -5,13 +5,13 @@ VBENCH vbench 0 2.5
 IREF vbench iref 20u
 RREF iref 0 1meg
 CREF iref 0 1p
-XB iref vcm vctl vcmc vrst vrst vpre ibo ibt ibc ibs vdd 0 cesta_bias
+XB iref vcm vctl vcmc vrst vrst vpre ibo ibt ibc ibs 0 vdd vdd 0 cesta_bias
 VLO ibo 0 0.6
 VLT ibt 0 0.6
 
 * comparator, phase logic and switched currents as in cesta_top
-XCMP vint vcmc cmp ibc vdd 0 cesta_comp
-XPH cmp s3 s3b rst rstb s2 pre rel relb coff osc vdd 0 cesta_phase
+XCMP vint vcmc cmp ibc 0 vdd vdd 0 cesta_comp
+XPH cmp s3 s3b rst rstb s2 pre rel relb coff osc vdd down downb vdd 0 cesta_phase
 XIREF s ibs s3 s3b rst rstb vdd 0 cesta_iref
 COSC osc 0 20f
 

@@ -1,6 +1,7 @@
 sweep convert: one sensor value read by the three-signal method
 .include cells/cesta_top.spice
 .include benches/include/harness.sp
+.include benches/include/enabled.sp
 VDD vdd 0 pwl(0 0 100n {vdd})
 
 * offset, reference, sensor

@@ -1,6 +1,7 @@
 sweep lambda: 5.6 pF sensor joined to the 8 pF reference
 .include cells/cesta_top.spice
 .include benches/include/harness.sp
+.include benches/include/enabled.sp
 VDD vdd 0 pwl(0 0 100n {vdd})
 
 * offset, reference, sensor, sensor joined to the reference

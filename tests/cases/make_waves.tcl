@@ -35,6 +35,57 @@ proc write_wave {path vdd phases} {
     close $handle
 }
 
+# Write a power-down table: two EN-low windows, each a list of
+# {fall rise idle_current host_off osc_resume}. OSC runs at 100 ns with 60 ns high outside the
+# windows and from osc_resume on; in the first window OSC is cut 38 ns after EN falls.
+# extra_pulse puts one OSC pulse of that width at 2 us when it is not zero.
+proc write_powerdown_wave {path vdd windows extra_pulse} {
+    set handle [open $path w]
+    puts $handle "time osc en isupply pin host_off down vint s x bus plate vrst vcm gate"
+    set end 12e-6
+    for {set step 0} {$step <= 12000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set en $vdd
+        set supply 250e-6
+        set off 0.0
+        set pin 0.48
+        set running 1
+        set cut {}
+        foreach window $windows {
+            lassign $window fall rise idle host_off resume
+            if {$time >= $fall && $time < $rise} {
+                set en 0.0
+                set supply [expr {$time > $rise - 1.5e-6 ? $idle : 1e-6}]
+                set off [expr {$host_off ? $vdd : 0.0}]
+                set pin [expr {$host_off ? 0.0 : 0.01}]
+                set cut [expr {$fall + 38e-9}]
+                set running 0
+            }
+            if {$time >= $rise && $time < $resume} {
+                set running 0
+            }
+        }
+        set phase [expr {fmod($time + 1e-15, 100e-9)}]
+        set osc 0.0
+        if {$running && $phase < 60e-9} {
+            set osc $vdd
+        }
+        # let a transfer under way finish 38 ns after EN falls
+        if {!$running && $cut ne "" && $time < $cut} {
+            set start [expr {$time - $phase}]
+            if {$start < $cut - 38e-9 + 1e-15 && $phase < 60e-9} {
+                set osc $vdd
+            }
+        }
+        if {$extra_pulse > 0 && $time >= 2e-6 - 60e-9 && $time < 2e-6 - 60e-9 + $extra_pulse} {
+            set osc $vdd
+        }
+        puts $handle [format "%.6e %.4f %.4f %.6e %.5f %.4f 0 0.001 0.001 0.001 0.001 0.001 0.002 0.003 0.004" \
+            $time $osc $en $supply $pin $off]
+    }
+    close $handle
+}
+
 # Write the known-answer cases into a folder
 proc write_cases {folder} {
     file mkdir $folder
@@ -56,6 +107,21 @@ proc write_cases {folder} {
         {010 300e-9 8 30e-9 0}
         {100 400e-9 5 30e-9 0}
     }
+    # EN falls 2 ns into a transfer and 5 ns into a reset, 3 us each; wake-up 0.9 and 0.6 us
+    write_powerdown_wave [file join $folder powerdown.txt] 1.2 {
+        {1.002e-6 4.0e-6 50e-9 0 4.5e-6}
+        {6.065e-6 9.065e-6 80e-9 1 9.3e-6}
+    } 0
+    # the same with the idle currents and wake-up times the other way round, and a 10 ns pulse
+    write_powerdown_wave [file join $folder powerdown_swapped.txt] 1.2 {
+        {1.002e-6 4.0e-6 80e-9 0 4.3e-6}
+        {6.065e-6 9.065e-6 50e-9 1 9.5e-6}
+    } 10e-9
+    # EN falls in a reset where the bench needs a transfer
+    write_powerdown_wave [file join $folder powerdown_wrong_phase.txt] 1.2 {
+        {1.065e-6 4.0e-6 50e-9 0 4.5e-6}
+        {6.065e-6 9.065e-6 80e-9 1 9.3e-6}
+    } 0
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

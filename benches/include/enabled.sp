@@ -1,0 +1,2 @@
+* EN held high with the supply
+VEN en_src vdd 0

@@ -1,0 +1,69 @@
+powerdown: EN falls in a transfer and in a reset, idle current and wake-up
+.include cells/cesta_top.spice
+.include benches/include/harness.sp
+VDD vdd 0 pwl(0 0 100n {vdd})
+
+* 12 pF sensor selected throughout, as a host that leaves its select set
+.param c_sensor=12p
+VSNS sel_sns_src 0 {vdd}
+VREF sel_ref_src 0 0
+VTST sel_tst_src 0 0
+
+* EN schedule from the oscillator
+* EN falls 2 ns after the first OSC rise past 3.5 us, inside a transfer and as close to its start
+* as a host can, and 2 ns after the first OSC fall past 13 us, inside a reset. Each power-down
+* lasts 3 us. The host's 20 uA stays on through the first and is switched off with EN in the
+* second, so the second wake-up starts the reference from zero through its 1 Mohm and 1 pF.
+VARM1 arm1 0 pwl(0 0 3.5u 0 3.501u {vdd})
+VARM2 arm2 0 pwl(0 0 13u 0 13.001u {vdd})
+aosc [osc arm1 arm2] [osc_d arm1_d arm2_d] schedule_in
+.model schedule_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+aoscn osc_d oscn_d schedule_inv
+.model schedule_inv d_inverter rise_delay=10p fall_delay=10p
+aff1 arm1_d osc_d nul1 nul1 down1 down1n schedule_ff
+aff2 arm2_d oscn_d nul1 nul1 down2 down2n schedule_ff
+.model schedule_ff d_dff clk_delay=2n set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
+anul nul1 schedule_zero
+.model schedule_zero d_pulldown
+aup1 down1 up1 schedule_hold
+aup2 down2 up2 schedule_hold
+.model schedule_hold d_buffer rise_delay=3u fall_delay=3u
+aup1n up1 up1n schedule_inv
+aup2n up2 up2n schedule_inv
+aoff1 [down1 up1n] off1 schedule_and
+aoff2 [down2 up2n] off2 schedule_and
+.model schedule_and d_and rise_delay=10p fall_delay=10p
+aen [off1 off2] en_d schedule_nor
+.model schedule_nor d_nor rise_delay=10p fall_delay=10p
+aout [en_d off2] [en_src host_off] schedule_out
+.model schedule_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
+
+* host reference switched off, 10 ns edges
+GHOST iref_pin vbench host_off 0 {20u/vdd}
+RHOST host_off 0 1meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set xtrtol=7
+save v(osc) v(en) v(iref_pin) v(host_off) i(vdd) v(xdut.pd) v(xdut.vint) v(xdut.s) v(xdut.x) v(sns_b) v(sns_a) v(xdut.vrst) v(xdut.vcm) v(xdut.xcore.xota_gate)
+* Start from zero with uic, as the converter benches do, with the same 0.5 ns step limit.
+tran 0.1n 21.5u 0 0.5n uic
+let isupply = -i(vdd)
+let osc = v(osc)
+let en = v(en)
+let pin = v(iref_pin)
+let host_off = v(host_off)
+let down = v(xdut.pd)
+let vint = v(xdut.vint)
+let s = v(xdut.s)
+let x = v(xdut.x)
+let bus = v(sns_b)
+let plate = v(sns_a)
+let vrst = v(xdut.vrst)
+let vcm = v(xdut.vcm)
+let gate = v(xdut.xcore.xota_gate)
+wrdata wave.txt osc en isupply pin host_off down vint s x bus plate vrst vcm gate
+.endc
+.end
