@@ -8,7 +8,7 @@ JOBS ?= 8
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all convert sim test unit layout picture plots signoff pending clean rules rules-test leads crossings sweep pickup model-sweep model-counts
+.PHONY: all convert sim test unit layout picture plots signoff pending clean rules rules-test leads crossings sweep pickup model-sweep model-counts model-noise model-power
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_PARAMS := $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/model.params)
 MODEL_INPUTS := cells/cesta_model.sv benches/model/run.tcl benches/model/measure.tcl benches/model/period_tb.sv $(wildcard cells/*.spice benches/model/*.sp benches/include/*.sp)
@@ -33,6 +33,7 @@ unit:
 	set -o pipefail; tclsh tests/post_test.tcl | tee build/unit.log
 	set -o pipefail; tclsh tests/seq_test.tcl | tee build/seq_test.log
 	set -o pipefail; tclsh tests/model_test.tcl | tee build/model_test.log
+	set -o pipefail; tclsh tests/power_test.tcl | tee build/power_test.log
 	set -o pipefail; tclsh tests/flow_test.tcl | tee build/flow_test.log
 	set -o pipefail; tclsh tests/sweep_test.tcl | tee build/sweep_test.log
 
@@ -76,8 +77,8 @@ test: unit rules-test
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	echo "rules and sign-off exit status $$status"; \
-	cat build/unit.log build/seq_test.log build/model_test.log build/flow_test.log build/sweep_test.log build/rules_test.log | awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
-	    END { if (n != 6) { print "test counts missing"; exit 1 } print p " passed, " f " failed" }' || status=1; \
+	cat build/unit.log build/seq_test.log build/model_test.log build/power_test.log build/flow_test.log build/sweep_test.log build/rules_test.log | awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
+	    END { if (n != 7) { print "test counts missing"; exit 1 } print p " passed, " f " failed" }' || status=1; \
 	exit $$status
 
 # Test the latch-up and wide-metal spacing checker on generated layouts
@@ -170,6 +171,37 @@ model-sweep: $(MODEL_PARAMS)
 # Count an 8 pF sensor over 16 to 1024 periods and work out the frame rate at every corner
 model-counts: $(MODEL_PARAMS)
 	tclsh benches/model/records.tcl counts doc/model_records.md build/model $(MODEL_CORNERS)
+
+# Read 1, 8 and 16 pF over single-shot frames for each N from 32 to 1024 with the model's jitter
+NOISE_PARAMS ?= build/model/tt/model.params
+NOISE_FRAMES ?= 200
+build/model/noise.txt: $(NOISE_PARAMS) cells/cesta_model.sv benches/model/records_tb.sv benches/model/records.tcl
+	tclsh benches/model/records.tcl noise doc/model_records.md build/model $(NOISE_PARAMS) $(NOISE_FRAMES)
+
+model-noise: build/model/noise.txt
+
+# Work out the frame energy and the average power against frame rate from the noise record
+# A figure not given on the command line is marked as a placeholder in the record.
+# The active current is the fullscale bench's 0.315 mW at tt over 1.2 V.
+ACTIVE_UA ?= 262.5
+VDD_V ?= 1.2
+REFERENCE_UA ?= 20
+POWER_PLACEHOLDERS :=
+ifeq ($(origin IDLE_UA),undefined)
+IDLE_UA := 0.05
+POWER_PLACEHOLDERS += idle
+endif
+ifeq ($(origin WAKE_US),undefined)
+WAKE_US := 2.5
+POWER_PLACEHOLDERS += wake
+endif
+model-power: build/model/noise.txt
+	tclsh benches/model/power.tcl build/model/noise.txt doc/model_records.md build/model/power_points.txt \
+	    -active_ua $(ACTIVE_UA) -idle_ua $(IDLE_UA) -wake_us $(WAKE_US) -vdd $(VDD_V) -reference_ua $(REFERENCE_UA) \
+	    -placeholders "$(strip $(POWER_PLACEHOLDERS))"
+	tclsh benches/model/power_plot.tcl build/model/power_points.txt doc/power_vs_rate.png \
+	    "$$(printf 'Average power against frame rate, model, 16 pF frame\ncommit %s, idle %s uA, wake-up %s us%s, reference switched solid, left on dashed' \
+	    "$$(git rev-parse --short HEAD)" $(IDLE_UA) $(WAKE_US) "$(if $(strip $(POWER_PLACEHOLDERS)), (placeholders: $(strip $(POWER_PLACEHOLDERS))),)")"
 
 clean:
 	rm -rf build spec

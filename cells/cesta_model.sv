@@ -14,11 +14,13 @@ module cesta_model (input wire en, input wire sel_sns, input wire sel_ref, input
   real v_trip_high, v_trip_low;
   real t_sink_off, t_source_on, t_source_off, t_sink_on;
   real jitter_transfer, jitter_reset;
+  real t_wake;
 
   real transfer_time, reset_time;
   integer seed;
   integer jitter_on;
   bit loaded = 1'b0;
+  bit waking = 1'b1;
 
   localparam int REQUIRED = 18;
 
@@ -37,6 +39,7 @@ module cesta_model (input wire en, input wire sel_sns, input wire sel_ref, input
     seen = '0;
     jitter_transfer = 0.0;
     jitter_reset = 0.0;
+    t_wake = 0.0;
     number = 0;
     while ($fgets(line, handle) > 0) begin
       number = number + 1;
@@ -66,6 +69,7 @@ module cesta_model (input wire en, input wire sel_sns, input wire sel_ref, input
         "t_sink_on":       begin t_sink_on = value; seen[17] = 1'b1; end
         "jitter_transfer": jitter_transfer = value;
         "jitter_reset":    jitter_reset = value;
+        "t_wake":          t_wake = value;
         default:           ;
       endcase
     end
@@ -139,11 +143,25 @@ module cesta_model (input wire en, input wire sel_sns, input wire sel_ref, input
       if (en !== 1'b1) begin
         osc = 1'b0;
         wait (en === 1'b1);
+        waking = 1'b1;
       end
-      reset_time = reset(i_ref);
-      if (jitter_on != 0 && jitter_reset > 0.0)
-        reset_time = reset_time + jitter_reset * $dist_normal(seed, 0, 1000000) * 1e-6;
-      #(reset_time * 1e12);
+
+      // A wake-up time in the file puts the first rising edge that long after en; without one the first period starts with a reset
+      if (waking && t_wake > 0.0) begin
+        fork
+          #(t_wake * 1e12);
+          wait (en !== 1'b1);
+        join_any
+        disable fork;
+        if (en !== 1'b1)
+          continue;
+      end else begin
+        reset_time = reset(i_ref);
+        if (jitter_on != 0 && jitter_reset > 0.0)
+          reset_time = reset_time + jitter_reset * $dist_normal(seed, 0, 1000000) * 1e-6;
+        #(reset_time * 1e12);
+      end
+      waking = 1'b0;
       if (i_ref <= 0.0)
         continue;
       transfer_time = transfer(selected(sel_sns, sel_ref, sel_tst), floating(sel_sns), i_ref);

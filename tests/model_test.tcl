@@ -222,6 +222,67 @@ check model_garbled_parameter_fails {
     expect_error {model_edges [file join $cases model_garbled.params] 100 2} "*not a name and a number*"
 }
 
+puts "model: wake-up and single-shot frames"
+# Run single-shot frames of the records testbench and return their rows
+proc noise_frames {params periods frames extra} {
+    set vvp [file join $::work records.vvp]
+    if {![file exists $vvp]} {
+        exec iverilog -g2012 -s cesta_model_records_tb -o $vvp \
+            [file join $::root cells cesta_model.sv] [file join $::root benches model records_tb.sv]
+    }
+    return [records::parse [split [exec vvp -n $vvp +cesta_params=$params +mode=noise +counted=$periods \
+        +frames=$frames {*}$extra] \n] noise]
+}
+check wake_default_is_one_reset {
+    # without t_wake the first edge comes one 168 ns reset after en
+    foreach row [noise_frames [file join $cases model_known.params] 32 2 {+c_sensor_pf=8 +cesta_jitter=0}] {
+        expect_near [dict get $row wake_s] 168e-9 1e-15
+    }
+}
+check wake_from_file_known {
+    # t_wake of 3 us puts the first edge 3 us after en, in every frame
+    foreach row [noise_frames [file join $cases model_wake.params] 32 2 {+c_sensor_pf=8 +cesta_jitter=0}] {
+        expect_near [dict get $row wake_s] 3e-6 1e-15
+    }
+}
+check frame_counts_quantized_known {
+    # 32 periods of 252, 452, 352 and 452 ns are 806.4, 1446.4, 1126.4 and 1446.4 clock cycles
+    set rows [noise_frames [file join $cases model_known.params] 32 20 {+c_sensor_pf=8 +cesta_jitter=0 +frame_seed=3}]
+    expect_equal [llength $rows] 20
+    set seen {}
+    foreach row $rows {
+        foreach {name low} {offset 806 reference 1446 test 1126 sensor 1446} {
+            set count [dict get $row $name]
+            if {$count != $low && $count != $low + 1} {
+                error "$name count $count, expected $low or [expr {$low + 1}]"
+            }
+            dict set seen $name $count 1
+        }
+    }
+    # the random start phase must give both counts of the offset phase
+    if {[dict size [dict get $seen offset]] != 2} {
+        error "offset counts [dict keys [dict get $seen offset]] only"
+    }
+}
+check frame_run_time_known {
+    # 41 offset, 35 reference, 35 test and 34 sensor periods, then 20 to 30 ns to the synchronised edge
+    set rows [noise_frames [file join $cases model_known.params] 32 4 {+c_sensor_pf=8 +cesta_jitter=0}]
+    foreach row $rows {
+        set run [dict get $row run_s]
+        if {$run < 53860e-9 - 1e-15 || $run > 53870e-9 + 1e-15} {
+            error "run time $run, expected 53.86 to 53.87 us"
+        }
+    }
+}
+check frame_noise_needs_sensor {
+    expect_error {noise_frames [file join $cases model_known.params] 32 1 {}} "*needs +c_sensor_pf*"
+}
+check noise_record_bad_params_fail {
+    set vvp [file join $::work records.vvp]
+    expect_error {records::noise $vvp [file join $cases model_garbled.params] {32} {8} 2} "*not a name and a number*"
+    expect_error {records::noise $vvp [file join $cases model_missing.params] {32} {8} 2} "*lacks parameters*"
+}
+
 puts "model: records"
 check reading_known {
     # counts of 1000, 3000 and 2000 read half the reference

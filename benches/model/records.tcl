@@ -144,6 +144,101 @@ proc records::frame {vvp params corner} {
     return $lines
 }
 
+# Run the noise mode for each case, two simulations at a time, and return their output lines
+# Each case is a list of the counted periods and C_X in pF.
+proc records::noise_runs {vvp params cases frames} {
+    set lines {}
+    set running {}
+    set queue $cases
+    while {[llength $queue] > 0 || [llength $running] > 0} {
+        while {[llength $queue] > 0 && [llength $running] < 2} {
+            set queue [lassign $queue case]
+            lassign $case periods capacitance
+            progress "noise run at N = $periods, $capacitance pF, $frames frames"
+            lappend running [open [list | vvp -n $vvp +cesta_params=$params +mode=noise +counted=$periods \
+                +c_sensor_pf=$capacitance +frames=$frames +cesta_seed=1 +frame_seed=1 2>@1] r]
+        }
+        set running [lassign $running channel]
+        set text [read $channel]
+        if {[catch {close $channel} message]} {
+            set reason [lsearch -inline -glob [split $text \n] "*FATAL*"]
+            error "noise run failed: [expr {$reason eq "" ? $message : $reason}]"
+        }
+        lappend lines {*}[split $text \n]
+    }
+    return $lines
+}
+
+# Reading statistics of the noise frames of one case
+# Returns the number of frames, the mean reading in pF, its rms deviation in fF and the mean wake-up and run times.
+proc records::reading_noise {rows reference_pf} {
+    set readings {}
+    set wakes {}
+    set runs {}
+    foreach row $rows {
+        foreach name {offset reference sensor wake_s run_s} {
+            if {![dict exists $row $name]} {
+                error "noise frame without $name: $row"
+            }
+        }
+        lassign [reading [dict get $row offset] [dict get $row reference] [dict get $row sensor] $reference_pf 1.0] ratio value
+        lappend readings $value
+        lappend wakes [dict get $row wake_s]
+        lappend runs [dict get $row run_s]
+    }
+    lassign [statistics $readings] mean deviation
+    set count [llength $rows]
+    return [list $count $mean [expr {1000.0 * $deviation}] \
+        [expr {[tcl::mathop::+ {*}$wakes] / $count}] [expr {[tcl::mathop::+ {*}$runs] / $count}]]
+}
+
+# Effective bits over a span: those of an ideal quantizer whose rms error, step over the root of 12, equals the noise
+proc records::effective_bits {span noise} {
+    if {$noise <= 0.0 || $span <= 0.0} {
+        error "effective bits need a positive span and noise"
+    }
+    return [expr {log($span / (sqrt(12.0) * $noise)) / log(2.0)}]
+}
+
+# Reading noise against N and C_X, as Markdown rows and result lines for the power script
+proc records::noise {vvp params lengths sensors frames} {
+    set parameters [modelbench::read_params $params]
+    if {![dict exists $parameters c_ref]} {
+        error "$params has no c_ref"
+    }
+    set reference_pf [expr {1e12 * [dict get $parameters c_ref]}]
+    set cases {}
+    foreach periods [lsort -integer -decreasing $lengths] {
+        foreach capacitance $sensors {
+            lappend cases [list $periods $capacitance]
+        }
+    }
+    set groups [dict create]
+    foreach row [parse [noise_runs $vvp $params $cases $frames] noise] {
+        dict lappend groups [format "%d %.2f" [dict get $row periods] [dict get $row c_pf]] $row
+    }
+    set rows {}
+    set results {}
+    foreach periods [lsort -integer $lengths] {
+        foreach capacitance $sensors {
+            set key [format "%d %.2f" $periods $capacitance]
+            if {![dict exists $groups $key]} {
+                error "no noise frames at N = $periods and $capacitance pF"
+            }
+            lassign [reading_noise [dict get $groups $key] $reference_pf] count mean deviation wake run
+            if {$count != $frames} {
+                error "$count of $frames noise frames at N = $periods and $capacitance pF"
+            }
+            set bits [effective_bits 16000.0 $deviation]
+            lappend rows [format "| %d | %.0f | %d | %.4f | %.2f | %.0f | %.2f | %.1f |" $periods $capacitance $count \
+                $mean $deviation [expr {1e6 * $deviation / 16000.0}] $bits [expr {1e6 * $run}]]
+            lappend results [format "noise periods = %d c_pf = %.2f frames = %d mean_pf = %.5f rms_ff = %.4f enob = %.3f wake_s = %.6e run_s = %.6e" \
+                $periods $capacitance $count $mean $deviation $bits $wake $run]
+        }
+    }
+    return [list $rows $results]
+}
+
 # Replace one section of the records document, keeping the others
 proc records::write_section {path title text} {
     set sections [dict create]
@@ -213,9 +308,82 @@ proc records::agreement {corners folder} {
     return $lines
 }
 
-# Run as the make targets' script: records.tcl sweep|counts DOCUMENT FOLDER CORNER...
+# Header of the records document, kept as it is when only the noise section is written
+proc records::header {path commit} {
+    set text "# Model records\n\nThis file is generated by `make model-sweep` and `make model-counts` (benches/model/records.tcl)\nfrom cells/cesta_model.sv at commit $commit, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each corner's parameters come\nfrom its own run of the model bench (signoff sim signoff/cesta_cap.toml model), whose block runs\nsimulate the extracted core with the other blocks on their schematics. A corner whose run\nfailed is listed with its reason. The reading noise and power sections come from `make model-noise`\nand `make model-power` and name their own commit and parameter file.\n\n"
+    if {$path eq "" || ![file exists $path]} {
+        return $text
+    }
+    set handle [open $path r]
+    set kept ""
+    foreach line [split [read $handle] \n] {
+        if {[string match "## *" $line]} {
+            break
+        }
+        append kept "$line\n"
+    }
+    close $handle
+    return [expr {[string trim $kept] eq "" ? $text : "[string trimright $kept \n]\n\n"}]
+}
+
+# Run the noise record: records.tcl noise DOCUMENT FOLDER PARAMS FRAMES
+proc records::noise_main {document folder params frames} {
+    global root
+    if {![string is integer -strict $frames] || $frames < 2} {
+        error "frames must be a whole number of 2 or more, not $frames"
+    }
+    modelbench::read_params $params
+    set source [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain -- cells benches/model] ne ""} {
+        append source " with uncommitted changes"
+    }
+    set vvp [compile $folder]
+    set lengths {32 64 128 256 512 1024}
+    set sensors {1 8 16}
+    lassign [noise $vvp $params $lengths $sensors $frames] rows results
+    set handle [open [file join $folder noise.txt] w]
+    puts $handle "# [file normalize $params], commit $source"
+    puts $handle [join $results \n]
+    close $handle
+
+    set origin [first_comment $params]
+    set lines [list "From `make model-noise` at commit $source, [clock format [clock seconds] -format %Y-%m-%d -gmt 1], with the parameter file $params ($origin). Each case is $frames single-shot frames as the sequencer counts them: en rises at a random phase of the 100 MHz clock (+frame_seed=1), the window opens after two skipped periods, six more after power-up, and each count is the clock cycles between edges of OSC through a two-flop synchroniser. The model adds its jitter estimate (+cesta_seed=1). The reading is C_REF (count_X - count_OFF) / (count_REF - count_OFF) with the model's C_REF, and the noise is the rms deviation of the readings about their mean. With $frames frames the rms is good to about [format %.0f [expr {100.0 / sqrt(2.0 * ($frames - 1))}]]% (one standard deviation). The effective bits are those of an ideal quantizer over the 16 pF span with the same rms error, log2(16 pF / (sqrt(12) noise)). The frame runs from the first edge of OSC to the last counted edge and leaves out the wake-up." \
+        "" "| N | C_X (pF) | Frames | Mean reading (pF) | Noise (fF rms) | Noise (ppm of 16 pF) | Effective bits | Frame (us) |" "|---|---|---|---|---|---|---|---|"]
+    lappend lines {*}$rows
+    lassign [write_section $document "Reading noise" [join $lines \n]] order sections
+    write_document $document [header $document $source] $order $sections
+    progress "wrote $document and [file join $folder noise.txt]"
+}
+
+# First comment line of a file, without its hash
+proc records::first_comment {path} {
+    set handle [open $path r]
+    set found "no comment line"
+    while {[gets $handle line] >= 0} {
+        if {[string index $line 0] eq "#"} {
+            set found [string trim [string range $line 1 end]]
+            break
+        }
+    }
+    close $handle
+    return $found
+}
+
+# Run as the make targets' script: records.tcl sweep|counts DOCUMENT FOLDER CORNER... or noise DOCUMENT FOLDER PARAMS FRAMES
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     lassign $argv kind document folder
+    if {$kind eq "noise"} {
+        if {[llength $argv] != 5} {
+            puts stderr "usage: tclsh records.tcl noise DOCUMENT FOLDER PARAMS FRAMES"
+            exit 2
+        }
+        file mkdir $folder
+        if {[catch {records::noise_main $document $folder [lindex $argv 3] [lindex $argv 4]} message]} {
+            puts stderr "records: $message"
+            exit 1
+        }
+        exit 0
+    }
     set corners [lrange $argv 3 end]
     if {$kind ni {sweep counts} || [llength $corners] == 0} {
         puts stderr "usage: tclsh records.tcl sweep|counts DOCUMENT FOLDER CORNER..."
@@ -293,8 +461,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         }
     }
 
-    set header "# Model records\n\nThis file is generated by `make model-sweep` and `make model-counts` (benches/model/records.tcl)\nfrom cells/cesta_model.sv at commit $commit, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each corner's parameters come\nfrom its own run of the model bench (signoff sim signoff/cesta_cap.toml model), whose block runs\nsimulate the extracted core with the other blocks on their schematics. A corner whose run\nfailed is listed with its reason.\n\n"
-    records::write_document $document $header $order $sections
+    records::write_document $document [records::header {} $commit] $order $sections
     records::progress "wrote $document"
     exit $status
 }

@@ -21,6 +21,7 @@ the charge is the same however it is spread in time as long as X reaches ground 
 
 | Port or variable | Direction | Function |
 |---|---|---|
+| en | input | high converts; while it is low OSC stays low from the next reset |
 | sel_sns, sel_ref, sel_tst | input | selects, taken at the start of each transfer as S3 closes |
 | osc | output | high in transfer, one rising edge per period |
 | c_sensor | real, read and set | sensor in farads, default from +c_sensor_pf=N, else 0 |
@@ -86,3 +87,68 @@ the estimated jitter. A normal frame of an 8 pF sensor takes 226 us at tt (4429 
 second). doc/model_sweep.png plots the reading error, drawn with ImageMagick by
 benches/model/plot.tcl, because $PYTHON_EXE has no matplotlib on this machine.
 
+## Power-down and single-shot frames
+
+When en falls, a transfer under way runs to its end and OSC then stays low. When en rises, the
+first period starts with a reset, so the first rising edge of OSC comes one reset time after en
+(about 200 ns at tt). A parameter file can also carry a wake-up time:
+
+| Parameter | Required | Function |
+|---|---|---|
+| t_wake | no | seconds from en rising to the first rising edge of a whole period; absent or 0 means wake-up not modelled |
+
+The model bench does not write t_wake, because the power-down circuit has no transistor figure
+yet, so every parameter file made so far runs as before. If en falls again during the wake-up,
+the model powers down at once. The start of the simulation counts as a wake-up.
+
+The model has no period-count input. Your testbench counts N periods a phase, where the
+sequencer's nsel sets N = 32 x 2^nsel (32 to 1024). The records testbench
+(benches/model/records_tb.sv, mode noise) counts single-shot frames as the sequencer does: en
+rises at a random phase of the 100 MHz clock, the offset window opens on the ninth synchronised
+edge of OSC after en (two skipped periods and six of warm-up), every later window on the third
+edge after its select change (the first of those periods began under the old selects), and
+every count is the clock cycles between synchronised edges.
+
+## Reading noise
+
+`make model-noise` runs 200 such frames for each N from 32 to 1024 at C_X of 1, 8 and 16 pF,
+with the model's jitter (+cesta_seed=1) and fixed start phases (+frame_seed=1), and writes the
+section Reading noise of doc/model_records.md and the results in build/model/noise.txt. The
+reading is C_REF (count_X - count_OFF) / (count_REF - count_OFF), and its noise is the rms
+deviation over the frames, which 200 frames give to about 5%. The effective bits are those of
+an ideal quantizer over the 16 pF span with the same rms error, log2(16 pF / (sqrt(12) noise)).
+The parameter file is build/model/tt/model.params unless you set NOISE_PARAMS, and NOISE_FRAMES
+sets the number of frames. The run takes about four minutes with two Icarus runs at a time.
+
+The noise falls with N as the jitter averages, and it is largest at 16 pF, where the reference
+and offset counts weigh most. Count quantization and the jitter estimate of the model bench's
+.noise run both contribute, the jitter more from N = 128 up.
+
+## Energy and average power
+
+`make model-power` takes the frame times and the effective bits from build/model/noise.txt and
+writes the section Energy and average power of doc/model_records.md and doc/power_vs_rate.png.
+A frame is active from en rising to its last counted edge, which is the wake-up time plus the
+model's run from the first edge of OSC. The converter draws its active current for the whole
+active time and its idle current for the rest of the frame period:
+
+    E_frame = VDD (I_active + I_host) t_active
+    P_switched = f E_frame + VDD I_idle (1 - f t_active)
+    P_on = f VDD I_active t_active + VDD I_idle (1 - f t_active) + VDD I_host
+
+P_switched holds when the host turns its reference current off with EN, P_on when it leaves it
+on. The power uses the longer of the 8 and 16 pF frames, and a rate at which f t_active
+exceeds 1 is left out. The energy per conversion step is E_frame / 2^ENOB, with ENOB the
+effective bits at 16 pF for that N.
+
+| Variable | Default | Meaning |
+|---|---|---|
+| ACTIVE_UA | 262.5 | active VDD current in uA, the fullscale bench's 0.315 mW at tt over 1.2 V |
+| IDLE_UA | 0.05, placeholder | VDD current with EN low in uA |
+| WAKE_US | 2.5, placeholder | en rising to the first whole period in us |
+| VDD_V | 1.2 | supply in volts, also taken for the host's reference |
+| REFERENCE_UA | 20 | the host's reference current in uA |
+
+A figure that you do not give on the command line is marked as a placeholder in the record and
+on the plot. Once the power-down bench has its figures, pass them, for example
+`make model-power IDLE_UA=<uA> WAKE_US=<us>`.
