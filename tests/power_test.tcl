@@ -124,9 +124,7 @@ check report_known {
     lassign [power::report [power::read_noise [file join $cases noise_known.txt]] $plain {8 16}] energy_lines power_lines points
     # N = 128 at 16 pF: 300 us active, 30 nJ alone, 36 nJ with the reference, 36 nJ / 1024 a step
     set row [lsearch -inline -glob $energy_lines "| 128 | 16 |*"]
-    if {![string match "| 128 | 16 | 300.0 | 30.00 | 36.00 | 10.00 | 35.156? |" $row]} {
-        error "energy row $row"
-    }
+    expect_equal $row "| 128 | 16 | 300.0 | 30.00 | 36.00 | 10.00 | 35.2 |"
     # at 1000 frames a second
     expect_near [table_cell $power_lines 128 switched 1000] 36.7 0.05
     expect_near [table_cell $power_lines 128 on 1000] 50.7 0.05

@@ -164,7 +164,7 @@ proc power::report {results settings sensors} {
             set active [active_time $wake [dict get [result $results $periods $capacitance] run_s]]
             lappend times $active
             lassign [frame_energy $settings $active] converter total
-            lappend energy_lines [format "| %d | %.0f | %.1f | %.2f | %.2f | %.2f | %.4f |" $periods $capacitance \
+            lappend energy_lines [format "| %d | %.0f | %.1f | %.2f | %.2f | %.2f | %.1f |" $periods $capacitance \
                 [expr {1e6 * $active}] [expr {1e9 * $converter}] [expr {1e9 * $total}] $bits [expr {1e12 * [step_energy $total $bits]}]]
         }
         dict set worst $periods [longest $times]
@@ -261,7 +261,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     close $handle
 
     set note [expr {[llength $placeholders] > 0 ? " The [join $placeholders { and }] [expr {[llength $placeholders] > 1 ? "figures are placeholders" : "figure is a placeholder"}] until the power-down circuit has its own transistor figures." : ""}]
-    set text [list "From `make model-power` (benches/model/power.tcl) at commit $commit, [clock format [clock seconds] -format %Y-%m-%d -gmt 1], on the reading noise record above ($origin). The figures are: [join $figures {, }].$note A frame is active from EN rising to the last counted edge: the wake-up, then the model's run from the first edge of OSC (the warm-up, four phases of N counted periods and their skipped periods). The converter draws its active current over the whole active time and its idle current for the rest. The energy per step is the frame energy with the reference over 2 to the effective bits at 16 pF, E_frame / 2^ENOB." \
+    set text [list "From `make model-power` (benches/model/power.tcl) at commit $commit, [clock format [clock seconds] -format %Y-%m-%d -gmt 1], on the reading noise record above ($origin). The figures are [join $figures {, }].$note A frame is active from EN rising to the last counted edge, which is the wake-up plus the model's run from the first edge of OSC over the warm-up and the four phases. The converter draws its active current over the whole active time and its idle current for the rest. The energy per step is the frame energy with the reference over 2 to the effective bits at 16 pF, E_frame / 2^ENOB." \
         "" {*}$energy_lines "" \
         "The average power uses the longer of the 8 and 16 pF frames. With the reference switched, the host turns its current off with EN and it costs VDD times the current only while active. Left on, it costs VDD times the current always. A rate whose frame period is shorter than the active time is left blank." \
         "" "!\[Average power against frame rate\](power_vs_rate.png)" "" \

@@ -342,7 +342,7 @@ proc records::noise_main {document folder params frames} {
     set sensors {1 8 16}
     lassign [noise $vvp $params $lengths $sensors $frames] rows results
     set handle [open [file join $folder noise.txt] w]
-    puts $handle "# [file normalize $params], commit $source"
+    puts $handle "# make model-noise at commit $source with $params"
     puts $handle [join $results \n]
     close $handle
 

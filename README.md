@@ -129,6 +129,7 @@ Draw the core into build/layout/cesta_core.gds and check it on its own:
 | `make sweep` | convert and lambda at unbenched sensor values, shorted and open pins, doc/sweep.md |
 | `make pickup` | the hold at 1 pF and the dip after release, doc/pickup.md |
 | `make model-sweep`, `make model-counts` | the model's reading from 1 to 16 pF and its count spread, doc/model_records.md |
+| `make model-noise`, `make model-power` | the model's reading noise for each N, the frame energy and the average power against frame rate, doc/model_records.md and doc/power_vs_rate.png |
 | `make plots` | the datasheet's charts from a sign-off run |
 | `make picture` | the layout picture from the GDS |
 
