@@ -265,6 +265,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         "" {*}$energy_lines "" \
         "The average power uses the longer of the 8 and 16 pF frames. With the reference switched, the host turns its current off with EN and it costs VDD times the current only while active. Left on, it costs VDD times the current always. A rate whose frame period is shorter than the active time is left blank." \
         "" "!\[Average power against frame rate\](power_vs_rate.png)" "" \
+        "The plot is drawn from the model by `make model-power` at commit $commit with the 16 pF frame, [join [lrange $figures 0 2] {, }]." "" \
         "Average power in uW, from the model with the figures above." "" {*}$power_lines]
     lassign [records::write_section $document "Energy and average power" [join $text \n]] order sections
     records::write_document $document [records::header $document $commit] $order $sections
