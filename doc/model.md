@@ -118,7 +118,7 @@ reading is C_REF (count_X - count_OFF) / (count_REF - count_OFF), and its noise 
 deviation over the frames, which 200 frames give to about 5%. The effective bits are those of
 an ideal quantizer over the 16 pF span with the same rms error, log2(16 pF / (sqrt(12) noise)).
 The parameter file is build/model/tt/model.params unless you set NOISE_PARAMS, and NOISE_FRAMES
-sets the number of frames. The run takes about six minutes with two Icarus runs at a time.
+sets the number of frames. The run takes about four minutes with two Icarus runs at a time.
 
 The noise falls with N as the jitter averages, and it is largest at 16 pF, where the reference
 and offset counts weigh most. Count quantization and the jitter estimate of the model bench's
