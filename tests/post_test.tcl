@@ -31,6 +31,20 @@ proc run_case {bench wave caps} {
     return [report_figures $bench $folder]
 }
 
+# Lay out a supply run folder, with supply.txt left out when supply is empty
+proc run_supply_case {wave supply caps} {
+    set folder [file join $::work supply]
+    file delete -force $folder
+    file mkdir $folder
+    file copy $wave [file join $folder wave.txt]
+    file copy $caps [file join $folder caps.txt]
+    if {$supply ne ""} {
+        file copy $supply [file join $folder supply.txt]
+    }
+    set ::env(SIGNOFF_DIR) $folder
+    return [report_figures supply $folder]
+}
+
 set work [file join $root build tests post]
 file delete -force $work
 write_cases $work
@@ -49,6 +63,16 @@ check startup_fifth_edge {
     set figures [run_case startup [file join $work convert.txt] [file join $root tests cases caps_8p.txt]]
     # the table starts high, so the edges are at 129.5, 259.5, 389.5, 489.5 and 589.5 ns
     expect_near [dict get $figures start_us] 0.5895 1e-4
+}
+check supply_sensitivity {
+    set figures [run_supply_case [file join $work supply_wave.txt] [file join $work supply.txt] [file join $root tests cases caps_8p.txt]]
+    expect_near [dict get $figures sensor_pf] 12.0 0.001
+    expect_near [dict get $figures stepped_pf] 12.16 0.001
+    expect_near [dict get $figures supply_step_pct] 2.0 0.001
+    expect_near [dict get $figures sensitivity] 0.66667 0.001
+    expect_near [dict get $figures stability_pct] 0.15 0.001
+    expect_near [dict get $figures stability_mv] 1.8 0.01
+    expect_near [dict get $figures drift_ns_stepped] 0.0 0.01
 }
 check ratio_phase_order {
     set table [wave::read_table [file join $work convert.txt]]
@@ -181,6 +205,21 @@ check missing_phase_fails {
     set table [wave::read_table [file join $work convert.txt]]
     set phases [periods::measure $table 1.2]
     expect_error {periods::period $phases joined} "*no joined phase*"
+}
+check supply_without_step_fails {
+    expect_error {run_supply_case [file join $work flat_wave.txt] [file join $work flat_supply.txt] [file join $root tests cases caps_8p.txt]} "*supply moved by 0.0000%*"
+}
+check supply_missing_file_fails {
+    expect_error {run_supply_case [file join $work supply_wave.txt] "" [file join $root tests cases caps_8p.txt]} "*no waveform file*supply.txt*"
+}
+check supply_garbled_fails {
+    expect_error {run_supply_case [file join $work supply_wave.txt] [file join $root tests cases supply_garbled.txt] [file join $root tests cases caps_8p.txt]} "*no number*"
+}
+check supply_step_column_missing_fails {
+    expect_error {run_supply_case [file join $work supply_wave.txt] [file join $root tests cases supply_no_step.txt] [file join $root tests cases caps_8p.txt]} "*no column step*"
+}
+check supply_from_another_run_fails {
+    expect_error {run_supply_case [file join $work supply_wave.txt] [file join $work flat_supply.txt] [file join $root tests cases caps_8p.txt]} "*samples, the waveform*"
 }
 check post_exits_nonzero {
     set folder [file join $work empty]

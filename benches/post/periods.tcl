@@ -7,15 +7,20 @@ namespace eval periods {
     variable skip 2
     variable count 4
     variable selects {sel_sns sel_ref sel_tst}
+    variable supply_labels {0000 offset 0100 reference 1000 sensor 1001 stepped}
 }
 
-# Measure every phase of one run
+# Measure every phase of one run, split by the select columns and named by their codes
 # Returns a dict: label -> {period complete needed start end edges}
-proc periods::measure {table vdd} {
-    variable labels
+proc periods::measure {table vdd {selects {}} {labels {}}} {
     variable skip
     variable count
-    variable selects
+    if {$selects eq ""} {
+        set selects $periods::selects
+    }
+    if {$labels eq ""} {
+        set labels $periods::labels
+    }
     set times [wave::column $table time]
     set osc [wave::column $table osc]
     set level [expr {$vdd / 2.0}]
@@ -23,6 +28,9 @@ proc periods::measure {table vdd} {
     set result [dict create]
     foreach segment [wave::phases $table $selects $level 20e-9] {
         lassign $segment code start end
+        if {![dict exists $labels $code]} {
+            error "select code $code names no phase"
+        }
         set label [dict get $labels $code]
         if {[dict exists $result $label]} {
             error "phase $label appears twice"
@@ -58,6 +66,42 @@ proc periods::lambda_pct {phases} {
     set offset [period $phases offset]
     set sum [expr {[period $phases reference] + [period $phases sensor] - 2.0 * $offset}]
     return [expr {100.0 * ($sum / ([period $phases joined] - $offset) - 1.0)}]
+}
+
+# Add the step bit and the supply of supply.txt to a run's table
+# Both files come from one transient, so their time points must agree.
+proc periods::join_supply {table path} {
+    set supply [wave::read_table $path]
+    foreach name {step supply} {
+        set column($name) [wave::column $supply $name]
+    }
+    set times [wave::column $table time]
+    set supply_times [wave::column $supply time]
+    if {[llength $supply_times] != [llength $times]} {
+        error "$path has [llength $supply_times] samples, the waveform [llength $times]"
+    }
+    foreach first [list [lindex $times 0] [lindex $times end]] second [list [lindex $supply_times 0] [lindex $supply_times end]] {
+        if {abs($first - $second) > 1e-15} {
+            error "$path spans other times than the waveform"
+        }
+    }
+    foreach name {step supply} {
+        dict set table $name $column($name)
+    }
+    return $table
+}
+
+# Mean supply at the middle of each measured period of one phase
+proc periods::phase_supply {table phases label} {
+    period $phases $label
+    set times [wave::column $table time]
+    set supply [wave::column $table supply]
+    set edges [dict get $phases $label edges]
+    set sum 0.0
+    foreach start [lrange $edges 0 end-1] end [lrange $edges 1 end] {
+        set sum [expr {$sum + [wave::value_at $times $supply [expr {0.5 * ($start + $end)}]]}]
+    }
+    return [expr {$sum / ([llength $edges] - 1)}]
 }
 
 # Print watch figures of the measured periods of one phase
@@ -156,9 +200,16 @@ proc periods::watch {table phases label vdd} {
 proc periods::report {bench folder vdd} {
     set table [wave::read_table [file join $folder wave.txt]]
     set values [wave::read_values [file join $folder caps.txt]]
-    set phases [measure $table $vdd]
+    set selects $periods::selects
+    set labels $periods::labels
+    if {$bench eq "supply"} {
+        set table [join_supply $table [file join $folder supply.txt]]
+        lappend selects step
+        set labels $periods::supply_labels
+    }
+    set phases [measure $table $vdd $selects $labels]
     dict for {label phase} $phases {
-        dict set phases $label code [dict get [lreverse $periods::labels] $label]
+        dict set phases $label code [dict get [lreverse $labels] $label]
     }
 
     # Print periods and settling counts
@@ -206,6 +257,36 @@ proc periods::report {bench folder vdd} {
             puts [format "m_test = %.6f" [ratio $phases test]]
             if {[dict exists $values test_pf]} {
                 puts [format "m_test_expected = %.6f" [expr {[dict get $values test_pf] / $reference}]]
+            }
+        }
+        supply {
+            set steady [expr {$reference * [ratio $phases sensor]}]
+            set stepped [expr {$reference * [ratio $phases stepped]}]
+            set step_pct [expr {100.0 * ([phase_supply $table $phases stepped] / [phase_supply $table $phases sensor] - 1.0)}]
+            if {abs($step_pct) < 0.1} {
+                error [format "the supply moved by %.4f%% between the sensor phases" $step_pct]
+            }
+            set sensitivity [expr {100.0 * ($stepped / $steady - 1.0) / $step_pct}]
+            puts [format "sensor_pf = %.5f" $steady]
+            puts [format "error_pct = %.4f" [expr {100.0 * ($steady / [dict get $values sensor_nominal_pf] - 1.0)}]]
+            puts [format "stepped_pf = %.5f" $stepped]
+            puts [format "supply_step_pct = %.4f" $step_pct]
+            puts [format "sensitivity = %.4f" $sensitivity]
+
+            # Hold the reading within 0.1%
+            if {abs($sensitivity) < 1e-4} {
+                error [format "sensitivity %.6f leaves the supply unbounded" $sensitivity]
+            }
+            set stability_pct [expr {0.1 / abs($sensitivity)}]
+            puts [format "stability_pct = %.4f" $stability_pct]
+            puts [format "stability_mv = %.3f" [expr {10.0 * $stability_pct * $vdd}]]
+
+            # Compare the first and last measured periods, to show the step had settled
+            foreach label {sensor stepped} {
+                set edges [dict get $phases $label edges]
+                set first [expr {[lindex $edges 1] - [lindex $edges 0]}]
+                set last [expr {[lindex $edges end] - [lindex $edges end-1]}]
+                puts [format "drift_ns_%s = %.4f" $label [expr {1e9 * ($last - $first)}]]
             }
         }
         startup {

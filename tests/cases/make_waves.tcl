@@ -4,16 +4,23 @@
 # The first three periods of each phase are longer by settle_extra (the first edge of a
 # phase lands just before its select change), and the high time of
 # each period grows by high_growth, so a wrong skip or a falling-edge measure is caught.
-proc write_wave {path vdd phases} {
+# A fourth code bit is the supply step, written with the supply to supply_path.
+proc write_wave {path vdd phases {supply_path ""} {step_pct 0}} {
     set handle [open $path w]
     puts $handle "time osc sel_sns sel_ref sel_tst cmp s3 x vint vcmc vrst vcm s coff bus sns_a ref_a tst_a isupply"
+    set supply_handle ""
+    if {$supply_path ne ""} {
+        set supply_handle [open $supply_path w]
+        puts $supply_handle "time step supply"
+    }
     set time 0.0
     set low 0.0
     set high $vdd
     set step 1e-9
     foreach phase $phases {
         lassign $phase code period count settle_extra high_growth
-        set bits [split $code ""]
+        set bits [split [string range $code 0 2] ""]
+        set raised [expr {[string length $code] > 3 && [string index $code 3]}]
         set levels {}
         foreach bit $bits {
             lappend levels [expr {$bit ? $vdd : 0.0}]
@@ -28,11 +35,17 @@ proc write_wave {path vdd phases} {
                 set vint [expr {0.5 + 0.2 * sin(6.283 * $offset / $length)}]
                 puts $handle [format "%.6e %.4f %.4f %.4f %.4f %.4f %.4f 0.0 %.5f 0.5 0.5 0.5 0.5 0.0 0.5 0.5 0.5 0.5 %.6e" \
                     $time $osc {*}$levels $osc $osc $vint 1e-4]
+                if {$supply_handle ne ""} {
+                    puts $supply_handle [format "%.6e %.4f %.6f" $time [expr {$raised ? $vdd : 0.0}] [expr {$vdd * (1.0 + $raised * $step_pct / 100.0)}]]
+                }
                 set time [expr {$time + $step}]
             }
         }
     }
     close $handle
+    if {$supply_handle ne ""} {
+        close $supply_handle
+    }
 }
 
 # Write the known-answer cases into a folder
@@ -56,6 +69,20 @@ proc write_cases {folder} {
         {010 300e-9 8 30e-9 0}
         {100 400e-9 5 30e-9 0}
     }
+    # sensor 400 ns, then 404 ns with the supply 2% higher: +1.3333% of reading, 0.6667 per %
+    write_wave [file join $folder supply_wave.txt] 1.2 {
+        {0000 100e-9 8 30e-9 2e-9}
+        {0100 300e-9 8 50e-9 3e-9}
+        {1000 400e-9 8 60e-9 4e-9}
+        {1001 404e-9 8 80e-9 4e-9}
+    } [file join $folder supply.txt] 2.0
+    # the supply bit rises but the supply stays put
+    write_wave [file join $folder flat_wave.txt] 1.2 {
+        {0000 100e-9 8 30e-9 0}
+        {0100 300e-9 8 30e-9 0}
+        {1000 400e-9 8 30e-9 0}
+        {1001 404e-9 8 30e-9 0}
+    } [file join $folder flat_supply.txt] 0.0
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
