@@ -63,6 +63,36 @@ schematic unless an entry says otherwise.
   2.19 us (startup at ss_cold), and the model bench still runs with its period within -0.12% of
   the transistors (model at tt). These runs simulate the extracted core and the other blocks on
   their schematics.
+- The ladders take V_CM, V_CTL and VCMC from VDD, and Q_OFF holds VDD C_OFF, so the three-signal
+  ratio cancels VDD only while it holds still over a frame. benches/supply.sp reads a 12 pF
+  sensor after the offset and reference phases at steady VDD, then again with VDD 1% higher,
+  raised over 80 ns inside the two skipped periods. The reading rose by 0.68, 0.38 and 0.87% at
+  tt, ss_cold and ff_hot, so for 0.1% of reading VDD must hold within 0.15, 0.26 and 0.11% (1.8,
+  2.8 and 1.5 mV) over a frame (supply at commit c0d10e0, schematic with the extracted core). At
+  tt S3's closed and open times grew by only 0.35 and 0.33%, against the 1% that V_CM and Q_OFF
+  alone would give, so the switched source and sink currents rise with VDD too.
+- Not taken: a V_CM that does not follow VDD, tried on a copy of cesta_bias. A third PMOS master
+  (eight 8/4 um fingers on its own 20 uA NMOS leg, wide so that 0.26 V across an output is
+  enough at ss_cold) sources 15 uA into the main ladder's 8/12 tap and 7.5 uA into VCMC. The units
+  above those taps are removed and the others are 4.7% longer, which centres V_CM at tt, and the
+  slope becomes a resistance. The table gives the supply bench on scratch copies of the deck
+  (schematic with the extracted core) and the levels from an operating point of the bias cell
+  alone with diode loads. fullscale at tt drew 0.338 mW against 0.315 mW.
+
+  | figure | today tt | today ss_cold | today ff_hot | trial tt | trial ss_cold | trial ff_hot | trial ss_bcs | trial ff_wcs |
+  |---|---|---|---|---|---|---|---|---|
+  | reading change for 1% of VDD (%) | 0.68 | 0.38 | 0.87 | -0.02 | -0.33 | 0.15 | | |
+  | steady reading (pF) | 11.994 | 11.992 | 11.987 | 11.993 | 11.997 | 11.969 | | |
+  | V_CM (V) | 0.499 | 0.450 | 0.548 | 0.499 | 0.514 | 0.473 | 0.426 | 0.571 |
+  | V_CTL (V) | 0.700 | 0.630 | 0.769 | 0.700 | 0.720 | 0.663 | 0.597 | 0.801 |
+  | VCMC (V) | 0.500 | 0.450 | 0.550 | 0.500 | 0.518 | 0.473 | 0.426 | 0.575 |
+
+  The worst sensitivity falls only from 0.87 to 0.33, because the source and sink currents
+  still rise with VDD and the mirrors still move V_CM by 0.2 to 0.34% per 1%. In exchange V_CM
+  follows the rppd sheet resistance and its temperature (0.426 to 0.571 V against 0.450 to
+  0.548 V today), which leaves the op-amp's tail 0.11 V at ss_bcs instead of 0.13 V (op-amp
+  operating point alone), and the power comes within 22 uW of its limit. A worthwhile fix would
+  also have to hold the source and sink currents against VDD.
 
 ## Comparator and phase logic
 
