@@ -30,7 +30,8 @@ module cesta_seq #(
     output logic       sdo
 );
 
-    // 20 bits hold N x TIMEOUT at N = 1024, the longest phase that is not a timeout
+    // 20 bits, because a phase at N = 1024 that does not time out lasts under N x TIMEOUT = 2^20
+    // clk cycles. A full-scale phase (2.5 us periods) counts 256,000.
     localparam int COUNT_BITS = 20;
     localparam int STATUS_BITS = 16;
     localparam int FRAME_BITS = STATUS_BITS + 4 * COUNT_BITS;
@@ -67,7 +68,8 @@ module cesta_seq #(
     logic [2:0] nsel_sync;
     logic       osc_edge;
 
-    // Reset the osc stages high so that an osc already high at release is not taken for an edge
+    // Hold the osc stages high in reset and while en is low, so that only edges after en rises
+    // are taken and an osc already high then is not taken for one
     always_ff @(posedge clk or negedge core_rst_n) begin
         if (!core_rst_n) begin
             osc_sync   <= 3'b111;
@@ -76,7 +78,7 @@ module cesta_seq #(
             nsel_meta  <= 3'd0;
             nsel_sync  <= 3'd0;
         end else begin
-            osc_sync   <= {osc_sync[1:0], osc};
+            osc_sync   <= en ? {osc_sync[1:0], osc} : 3'b111;
             start_sync <= {start_sync[0], start};
             mode_sync  <= {mode_sync[0], test_mode};
             nsel_meta  <= nsel;
@@ -111,7 +113,9 @@ module cesta_seq #(
 
     // Frame control
     // A frame starts from idle when start is seen high, or on the edge that ends the fourth
-    // count if start is still high then. test_mode and nsel are taken on that same edge.
+    // count if start is still high then. test_mode and nsel are taken on that same edge. nsel
+    // is synchronised bit by bit, so a change within two cycles of that edge can mix old and
+    // new bits for one frame, and the status word reports the value used.
     logic                   first_start;
     logic                   last_phase_done;
     logic [STATUS_BITS-1:0] status;

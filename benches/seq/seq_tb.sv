@@ -4,13 +4,17 @@
 
 module seq_tb;
 
-    localparam int PERIODS = 128;
+    localparam int PERIODS = 32;
     localparam int SKIP = 2;
     localparam int WARMUP = 6;
     localparam int TIMEOUT = 1024;
+    localparam int COUNT_BITS = 20;
+    localparam int FRAME_BITS = 16 + 4 * COUNT_BITS;
     localparam real CLOCK_PS = 10000.0;
-    localparam logic [15:0] FLAG = 16'hFFFF;
+    localparam real WAKE_PS = 5.0e6;
+    localparam logic [COUNT_BITS-1:0] FLAG = {COUNT_BITS{1'b1}};
     localparam int LOG_SIZE = 256;
+    localparam int MAX_PRINTS = 60;
 
     // Phase codes as {sel_sns, sel_ref, sel_tst}
     localparam logic [2:0] OFFSET = 3'b000;
@@ -21,23 +25,27 @@ module seq_tb;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
+    logic start = 1'b0;
     logic test_mode = 1'b0;
+    logic [2:0] nsel = 3'd0;
     logic osc;
-    logic sel_sns, sel_ref, sel_tst, sdo;
+    logic en, busy, sel_sns, sel_ref, sel_tst, sdo;
+    logic model_en = 1'b0;
     logic model_sns = 1'b0, model_ref = 1'b0, model_tst = 1'b0;
 
     integer failures = 0;
     integer checks = 0;
     integer reset_unknowns = 0;
+    integer prints = 0;
     integer seed = 20261;
     logic reset_seen = 1'b0;
 
     cesta_seq dut (
-        .clk(clk), .rst_n(rst_n), .test_mode(test_mode), .osc(osc),
-        .sel_sns(sel_sns), .sel_ref(sel_ref), .sel_tst(sel_tst), .sdo(sdo)
+        .clk(clk), .rst_n(rst_n), .start(start), .test_mode(test_mode), .nsel(nsel), .osc(osc),
+        .en(en), .busy(busy), .sel_sns(sel_sns), .sel_ref(sel_ref), .sel_tst(sel_tst), .sdo(sdo)
     );
 
-    cesta_model model (.en(1'b1), .sel_sns(model_sns), .sel_ref(model_ref), .sel_tst(model_tst), .osc(osc));
+    cesta_model model (.en(model_en), .sel_sns(model_sns), .sel_ref(model_ref), .sel_tst(model_tst), .osc(osc));
 
     always #(CLOCK_PS / 2) clk = ~clk;
 
@@ -46,9 +54,31 @@ module seq_tb;
         checks = checks + 1;
         if (!pass) begin
             failures = failures + 1;
-            $display("FAIL at %0.3f us: %s", $realtime / 1e6, what);
+            prints = prints + 1;
+            if (prints <= MAX_PRINTS)
+                $display("FAIL at %0.3f us: %s", $realtime / 1e6, what);
         end
     endtask
+
+    // Wake the model late
+    // en reaches the model WAKE_PS after it rises, the converter's longest wake-up, so the
+    // first phase of every frame from idle must outlast it without a timeout.
+    integer wake_token = 0;
+
+    task automatic wake(input integer token);
+        #(WAKE_PS);
+        if (token == wake_token)
+            model_en = 1'b1;
+    endtask
+
+    always @(en) begin
+        wake_token = wake_token + 1;
+        model_en = 1'b0;
+        if (en === 1'b1)
+            fork
+                wake(wake_token);
+            join_none
+    end
 
     // Delay the selects into the model
     // A select change reaches the model at a random point of its period once skew_on is set,
@@ -71,51 +101,101 @@ module seq_tb;
             skew_ps = 0.0;
     end
 
-    // Log the phases that the sequencer drives
+    // Log the frames and phases that the sequencer drives
     logic [2:0] log_code [0:LOG_SIZE-1];
     real        log_period [0:LOG_SIZE-1];
     logic       log_stopped [0:LOG_SIZE-1];
     logic       log_restarted [0:LOG_SIZE-1];
-    logic       log_mode [0:LOG_SIZE-1];
+    integer     log_frame [0:LOG_SIZE-1];
     integer     log_edges [0:LOG_SIZE-1];
     integer     log_skip [0:LOG_SIZE-1];
+    integer     log_periods [0:LOG_SIZE-1];
     real        log_open [0:LOG_SIZE-1];
     real        log_close [0:LOG_SIZE-1];
     real        log_start [0:LOG_SIZE-1];
     real        log_last [0:LOG_SIZE-1];
     real        log_end [0:LOG_SIZE-1];
     integer     phases = 0;
-    integer     first_phase = 0;
+    logic       phase_open = 1'b0;
     logic       osc_stopped = 1'b0;
 
-    task automatic open_phase;
-        if (phases > 0)
-            log_end[(phases - 1) % LOG_SIZE] = $realtime;
-        log_code[phases % LOG_SIZE] = {sel_sns, sel_ref, sel_tst};
-        log_period[phases % LOG_SIZE] = 0.0;
-        log_stopped[phases % LOG_SIZE] = osc_stopped;
-        log_restarted[phases % LOG_SIZE] = 1'b0;
-        log_mode[phases % LOG_SIZE] = test_mode;
-        log_edges[phases % LOG_SIZE] = 0;
-        log_skip[phases % LOG_SIZE] = SKIP;
-        log_open[phases % LOG_SIZE] = -1.0;
-        log_close[phases % LOG_SIZE] = -1.0;
-        log_start[phases % LOG_SIZE] = $realtime;
-        log_last[phases % LOG_SIZE] = -1.0;
-        log_end[phases % LOG_SIZE] = -1.0;
-        phases = phases + 1;
+    integer     frame_first [0:LOG_SIZE-1];
+    logic       frame_mode [0:LOG_SIZE-1];
+    integer     frame_nsel [0:LOG_SIZE-1];
+    logic       frame_cold [0:LOG_SIZE-1];
+    integer     started = 0;
+    integer     next_decoded = 0;
+
+    integer     en_rises = 0;
+    integer     en_falls = 0;
+    real        en_rise_time = 0.0;
+
+    task automatic close_phase(input real when);
+        if (phase_open)
+            log_end[(phases - 1) % LOG_SIZE] = when;
+        phase_open = 1'b0;
     endtask
 
-    always @(sel_sns or sel_ref or sel_tst) begin
-        if (rst_n === 1'b1)
-            open_phase();
-    end
+    task automatic open_phase(input real when, input integer skip);
+        integer slot;
+        close_phase(when);
+        slot = phases % LOG_SIZE;
+        log_code[slot] = {sel_sns, sel_ref, sel_tst};
+        log_period[slot] = 0.0;
+        log_stopped[slot] = osc_stopped;
+        log_restarted[slot] = 1'b0;
+        log_frame[slot] = started - 1;
+        log_edges[slot] = 0;
+        log_skip[slot] = skip;
+        log_periods[slot] = PERIODS << frame_nsel[(started - 1) % LOG_SIZE];
+        log_open[slot] = -1.0;
+        log_close[slot] = -1.0;
+        log_start[slot] = when;
+        log_last[slot] = -1.0;
+        log_end[slot] = -1.0;
+        phases = phases + 1;
+        phase_open = 1'b1;
+    endtask
 
-    // The first phase after reset skips WARMUP periods more
-    always @(posedge rst_n) begin
-        first_phase = phases;
-        open_phase();
-        log_skip[(phases - 1) % LOG_SIZE] = SKIP + WARMUP;
+    // Take the inputs that the sequencer samples as a frame starts
+    // The bench changes test_mode and nsel well away from frame starts, so their present
+    // values are the ones that the synchronisers pass on.
+    task automatic begin_frame(input real when, input logic cold);
+        integer slot;
+        slot = started % LOG_SIZE;
+        frame_first[slot] = phases;
+        frame_mode[slot] = test_mode;
+        frame_nsel[slot] = nsel;
+        frame_cold[slot] = cold;
+        started = started + 1;
+        open_phase(when, cold ? SKIP + WARMUP : SKIP);
+    endtask
+
+    // Follow en and the selects once they have settled in their time step
+    logic [3:0] outputs_seen = 4'b0000;
+    real change_time;
+
+    always @(en or sel_sns or sel_ref or sel_tst) begin
+        change_time = $realtime;
+        #1;
+        if (rst_n === 1'b1 && {en, sel_sns, sel_ref, sel_tst} !== outputs_seen) begin
+            if (en === 1'b1 && outputs_seen[3] !== 1'b1) begin
+                en_rises = en_rises + 1;
+                en_rise_time = change_time;
+                check({sel_sns, sel_ref, sel_tst} === OFFSET, "selects low as en rises");
+                begin_frame(change_time, 1'b1);
+            end else if (en === 1'b1) begin
+                if ({sel_sns, sel_ref, sel_tst} === OFFSET)
+                    begin_frame(change_time, 1'b0);
+                else
+                    open_phase(change_time, SKIP);
+            end else begin
+                en_falls = en_falls + 1;
+                check({sel_sns, sel_ref, sel_tst} === OFFSET, "selects low as en falls");
+                close_phase(change_time);
+            end
+        end
+        outputs_seen = {en, sel_sns, sel_ref, sel_tst};
     end
 
     // Time the model's edges that open and close the count window
@@ -123,14 +203,14 @@ module seq_tb;
     integer slot_now;
 
     always @(posedge osc) begin
-        if (phases > 0) begin
+        if (phase_open) begin
             slot_now = (phases - 1) % LOG_SIZE;
             log_period[slot_now] = model.period;
             log_edges[slot_now] = log_edges[slot_now] + 1;
             log_last[slot_now] = $realtime;
             if (log_edges[slot_now] == log_skip[slot_now] + 1)
                 log_open[slot_now] = $realtime;
-            if (log_edges[slot_now] == log_skip[slot_now] + 1 + PERIODS)
+            if (log_edges[slot_now] == log_skip[slot_now] + 1 + log_periods[slot_now])
                 log_close[slot_now] = $realtime;
         end
         if (model.period > 0.0 && model.period < shortest)
@@ -138,7 +218,8 @@ module seq_tb;
     end
 
     // Stop and restart OSC through the reference current
-    // The restart waits 1 ps so that it follows the select change of the same time step.
+    // Both wait 2 ps after a select change so that they follow the phase log, which settles 1 ps
+    // after the change.
     real saved_iref;
 
     task automatic stop_osc;
@@ -149,59 +230,101 @@ module seq_tb;
     endtask
 
     task automatic restart_osc;
-        #1;
+        #2;
         model.i_ref = saved_iref;
         osc_stopped = 1'b0;
         log_stopped[(phases - 1) % LOG_SIZE] = 1'b0;
         log_restarted[(phases - 1) % LOG_SIZE] = 1'b1;
     endtask
 
-    // Decode sdo from the pin
-    // sdo changes after the rising clk edge, so it is sampled on the falling edge.
+    // Decode sdo from the pin and watch en and busy
+    // The outputs change after the rising clk edge, so they are sampled on the falling edge.
     integer frames = 0;
     integer bit_index = -1;
-    logic [63:0] received;
+    logic [FRAME_BITS-1:0] received;
+    logic busy_seen = 1'b0;
+    logic en_seen = 1'b0;
 
     always @(negedge rst_n) bit_index = -1;
 
     always @(negedge clk) begin
         if (rst_n === 1'b1) begin
+            // Follow busy: it rises with en, stays high while en is high or a frame is shifted
+            if (en === 1'b1 && busy !== 1'b1)
+                check(1'b0, "busy high while en is high");
+            if (busy === 1'b1 && busy_seen !== 1'b1 && !(en === 1'b1 && en_seen !== 1'b1))
+                check(1'b0, "busy rises only with en");
+            if (en !== 1'b1 && {sel_sns, sel_ref, sel_tst} !== OFFSET)
+                check(1'b0, $sformatf("selects %b while en is low", {sel_sns, sel_ref, sel_tst}));
+            if (busy !== 1'b1 && sdo !== 1'b0)
+                check(1'b0, "sdo low while busy is low");
+
             if (bit_index < 0) begin
-                if (sdo === 1'b1)
+                if (sdo === 1'b1) begin
                     bit_index = 0;
-            end else if (bit_index < 64) begin
-                received = {received[62:0], sdo};
+                    check(busy === 1'b1, "busy high with the start bit");
+                end else if (busy === 1'b0 && busy_seen === 1'b1) begin
+                    check(1'b0, "busy falls only after the last bit");
+                end
+            end else if (bit_index < FRAME_BITS) begin
+                received = {received[FRAME_BITS-2:0], sdo};
                 bit_index = bit_index + 1;
+                if (busy !== 1'b1)
+                    check(1'b0, $sformatf("busy high through bit %0d", bit_index));
             end else begin
-                check(sdo === 1'b0, "sdo low after the 64th bit");
+                check(sdo === 1'b0, "sdo low after the last bit");
+                check(busy === en, "busy falls right after the last bit unless a frame runs");
                 check_frame(received);
                 bit_index = -1;
             end
         end
+        busy_seen = busy;
+        en_seen = en;
     end
 
-    // Check a frame against the last four phases
-    task automatic check_frame(input logic [63:0] data);
-        integer index, slot, phase;
-        logic [15:0] count;
+    // Check a frame against its four phases
+    task automatic check_frame(input logic [FRAME_BITS-1:0] data);
+        integer frame_slot, index, slot, phase, periods;
+        logic [15:0] status;
+        logic [COUNT_BITS-1:0] count;
         logic [2:0] expected_code;
+        logic [3:0] expected_timeouts;
         real expected, mean, quiet;
         string name, line;
 
         frames = frames + 1;
-        line = $sformatf("frame %0d:", frames);
+        frame_slot = next_decoded % LOG_SIZE;
+        check(next_decoded < started, $sformatf("frame %0d was started after the last reset", frames));
+        next_decoded = next_decoded + 1;
+        index = frame_first[frame_slot];
+        periods = PERIODS << frame_nsel[frame_slot];
+        check(phases >= index + 4, $sformatf("frame %0d has four phases logged", frames));
 
-        // The fifth phase back is the one that started with the start bit
-        index = phases - 5;
-        check(index >= first_phase, $sformatf("frame %0d holds four phases begun after reset", frames));
+        // Status word: mode, nsel, seven zeros, a timeout bit per phase
+        status = data[FRAME_BITS-1 -: 16];
+        for (phase = 0; phase < 4; phase = phase + 1)
+            expected_timeouts[3 - phase] = log_stopped[(index + phase) % LOG_SIZE];
+        check(status[15:14] === {1'b0, frame_mode[frame_slot]},
+              $sformatf("frame %0d mode %b, expected %b", frames, status[15:14], {1'b0, frame_mode[frame_slot]}));
+        check(status[13:11] === 3'(frame_nsel[frame_slot]),
+              $sformatf("frame %0d nsel %0d, expected %0d", frames, status[13:11], frame_nsel[frame_slot]));
+        check(status[10:4] === 7'd0, $sformatf("frame %0d spare status bits %b", frames, status[10:4]));
+        check(status[3:0] === expected_timeouts,
+              $sformatf("frame %0d timeouts %b, expected %b", frames, status[3:0], expected_timeouts));
+        line = $sformatf("frame %0d: N %0d", frames, periods);
+        if (frame_mode[frame_slot])
+            line = {line, " test"};
+        if (frame_cold[frame_slot])
+            line = {line, " from idle"};
+
         for (phase = 0; phase < 4; phase = phase + 1) begin
             slot = (index + phase) % LOG_SIZE;
-            count = data[63 - 16 * phase -: 16];
+            count = data[4 * COUNT_BITS - 1 - COUNT_BITS * phase -: COUNT_BITS];
             case (phase)
                 0: expected_code = OFFSET;
                 1: expected_code = REFERENCE;
                 2: expected_code = TEST;
-                default: expected_code = log_mode[slot] ? REFERENCE_TEST : SENSOR;
+                default: expected_code = frame_mode[frame_slot] ? REFERENCE_TEST : SENSOR;
             endcase
             case (log_code[slot])
                 OFFSET: name = "offset";
@@ -211,7 +334,7 @@ module seq_tb;
                 REFERENCE_TEST: name = "reference+test";
                 default: name = "unknown";
             endcase
-            check(log_code[slot] === expected_code,
+            check(log_code[slot] === expected_code && log_frame[slot] == next_decoded - 1,
                   $sformatf("frame %0d phase %0d selects %b, expected %b", frames, phase, log_code[slot], expected_code));
 
             if (log_stopped[slot]) begin
@@ -225,8 +348,8 @@ module seq_tb;
             end else begin
                 // Take the period as the model ran it over the window
                 if (log_close[slot] > 0.0) begin
-                    mean = (log_close[slot] - log_open[slot]) / PERIODS;
-                    expected = PERIODS * mean / CLOCK_PS;
+                    mean = (log_close[slot] - log_open[slot]) / periods;
+                    expected = periods * mean / CLOCK_PS;
                 end else begin
                     mean = 0.0;
                     expected = -10.0;
@@ -240,8 +363,8 @@ module seq_tb;
 
                 // Count the model's edges in the phase, the partial period included
                 if (!log_restarted[slot])
-                    check(log_edges[slot] == log_skip[slot] + 1 + PERIODS,
-                          $sformatf("frame %0d %s spans %0d OSC edges, expected %0d", frames, name, log_edges[slot], log_skip[slot] + 1 + PERIODS));
+                    check(log_edges[slot] == log_skip[slot] + 1 + periods,
+                          $sformatf("frame %0d %s spans %0d OSC edges, expected %0d", frames, name, log_edges[slot], log_skip[slot] + 1 + periods));
             end
         end
         $display("%s", line);
@@ -249,25 +372,68 @@ module seq_tb;
 
     // Check every output for x or z after the first reset
     always @(negedge clk) begin
-        if (reset_seen && ^{sel_sns, sel_ref, sel_tst, sdo} === 1'bx) begin
+        if (reset_seen && ^{en, busy, sel_sns, sel_ref, sel_tst, sdo} === 1'bx) begin
             reset_unknowns = reset_unknowns + 1;
-            $display("FAIL at %0.3f us: unknown output sel %b%b%b sdo %b", $realtime / 1e6, sel_sns, sel_ref, sel_tst, sdo);
+            $display("FAIL at %0.3f us: unknown output en %b busy %b sel %b%b%b sdo %b",
+                     $realtime / 1e6, en, busy, sel_sns, sel_ref, sel_tst, sdo);
         end
     end
 
+    // Check that the sequencer leaves reset on a clk edge
+    real clk_rise = 0.0;
+    always @(posedge clk) clk_rise = $realtime;
+
+    always @(posedge dut.core_rst_n)
+        check($realtime == clk_rise, "reset released on a clk edge");
+
     // Assert reset between clk edges and check that it acts at once
-    task automatic pulse_reset(input string when);
+    task automatic assert_reset(input string when);
         #1234;
         rst_n = 1'b0;
         reset_seen = 1'b1;
+        close_phase($realtime);
+        next_decoded = started;
         #1;
-        if (^{sel_sns, sel_ref, sel_tst, sdo} === 1'bx) begin
+        if (^{en, busy, sel_sns, sel_ref, sel_tst, sdo} === 1'bx) begin
             reset_unknowns = reset_unknowns + 1;
             $display("FAIL at %0.3f us: unknown output in reset %s", $realtime / 1e6, when);
         end
-        check({sel_sns, sel_ref, sel_tst, sdo} === 4'b0000, $sformatf("outputs low in reset %s", when));
-        #(3 * CLOCK_PS + 500);
+        check({en, busy, sel_sns, sel_ref, sel_tst, sdo} === 6'b000000, $sformatf("outputs low in reset %s", when));
+    endtask
+
+    // Release reset at an offset from a rising clk edge, then time en against it
+    // With start high, en rises on the fifth clk edge after the release: two for the reset
+    // synchroniser, two for start's, one to start the frame. A release on an edge, or inside
+    // its recovery window, may count from that edge or the next, so five or six edges pass.
+    task automatic release_reset(input real offset_ps);
+        real released;
+        integer edges_seen;
+        @(posedge clk);
+        #(2 * CLOCK_PS + offset_ps);
         rst_n = 1'b1;
+        released = $realtime;
+        if (start === 1'b1) begin
+            edges_seen = 0;
+            fork
+                begin : count_edges
+                    forever begin
+                        @(posedge clk);
+                        edges_seen = edges_seen + 1;
+                    end
+                end
+                begin
+                    wait (en === 1'b1);
+                    disable count_edges;
+                end
+            join
+            check(edges_seen == 5 || (edges_seen == 6 && offset_ps > -1.0 && offset_ps < 1.0),
+                  $sformatf("en rose %0d clk edges after a release %0.0f ps from one", edges_seen, offset_ps));
+        end
+    endtask
+
+    task automatic pulse_reset(input string when);
+        assert_reset(when);
+        release_reset(-CLOCK_PS / 2 + 500.0);
     endtask
 
     task automatic wait_frames(input integer count);
@@ -276,18 +442,62 @@ module seq_tb;
         wait (frames >= target);
     endtask
 
+    function automatic logic [2:0] fourth_phase;
+        fourth_phase = test_mode ? REFERENCE_TEST : SENSOR;
+    endfunction
+
     task automatic wait_phase(input logic [2:0] code);
         @(sel_sns or sel_ref or sel_tst);
         while ({sel_sns, sel_ref, sel_tst} !== code)
             @(sel_sns or sel_ref or sel_tst);
     endtask
 
+    // Pulse start for some clk cycles, driven from the clk domain as a host would
+    task automatic pulse_start(input integer cycles);
+        @(posedge clk);
+        #1000;
+        start = 1'b1;
+        repeat (cycles) @(posedge clk);
+        #1000;
+        start = 1'b0;
+    endtask
+
+    // Run one frame from idle with a start pulse and check en and busy around it
+    task automatic single_frame(input integer cycles);
+        integer rises_before, frames_before;
+        real pulse_time;
+        rises_before = en_rises;
+        frames_before = frames;
+        check(busy === 1'b0 && en === 1'b0, "idle before a start pulse");
+        fork
+            pulse_start(cycles);
+            begin
+                @(posedge start);
+                pulse_time = $realtime;
+                wait (en === 1'b1);
+                check($realtime - pulse_time < 3 * CLOCK_PS,
+                      $sformatf("en rose %0.1f ns after start, expected within 3 clk cycles", ($realtime - pulse_time) / 1000.0));
+            end
+        join
+        wait (busy === 1'b0);
+        #(20 * CLOCK_PS);
+        check(frames == frames_before + 1 && en_rises == rises_before + 1,
+              $sformatf("one start gave %0d frames and %0d en pulses", frames - frames_before, en_rises - rises_before));
+    endtask
+
+    // Stop the bench if it overruns
+    initial begin
+        #(20.0e9);
+        check(1'b0, "the bench within 20 ms");
+        finish_bench();
+    end
+
     // Stop the bench if a frame never arrives
     integer watched = -1;
     always begin
-        #(3.0e9);
-        if (frames == watched) begin
-            check(1'b0, "a frame within 3 ms");
+        #(5.0e9);
+        if (frames == watched && busy === 1'b1) begin
+            check(1'b0, "a frame within 5 ms");
             finish_bench();
         end
         watched = frames;
@@ -302,13 +512,66 @@ module seq_tb;
         $finish;
     endtask
 
-    initial begin
-        // Reset from power-up
-        $display("seq_tb: reset from power-up");
-        pulse_reset("from power-up");
+    integer falls_before, rises_before, frames_before, step, index;
+    real offsets [0:8];
 
-        $display("seq_tb: normal mode");
-        wait_frames(2);
+    initial begin
+        offsets[0] = -3000.0;
+        offsets[1] = -300.0;
+        offsets[2] = -100.0;
+        offsets[3] = -1.0;
+        offsets[4] = 0.0;
+        offsets[5] = 1.0;
+        offsets[6] = 100.0;
+        offsets[7] = 300.0;
+        offsets[8] = 3000.0;
+
+        // Reset from power-up with start low
+        $display("seq_tb: reset from power-up, idle");
+        pulse_reset("from power-up");
+        #(20 * CLOCK_PS * 100);
+        check(en === 1'b0 && busy === 1'b0 && sdo === 1'b0 && en_rises == 0, "idle after reset while start is low");
+
+        $display("seq_tb: single frames from a one-cycle start pulse");
+        single_frame(1);
+        test_mode = 1'b1;
+        single_frame(1);
+        test_mode = 1'b0;
+
+        // Pulse start again inside the frame and while it is shifted out
+        $display("seq_tb: start while busy");
+        fork
+            single_frame(3);
+            begin
+                wait_phase(REFERENCE);
+                #3_000_000;
+                pulse_start(5);
+                wait (en === 1'b0);
+                repeat (30) @(posedge clk);
+                pulse_start(4);
+            end
+        join
+
+        // Pulse OSC just before en rises, which must not count as the first edge of the frame
+        $display("seq_tb: OSC edge two clk cycles before en rises");
+        fork
+            single_frame(1);
+            begin
+                @(posedge start);
+                @(posedge clk);
+                #2000;
+                force osc = 1'b1;
+                @(posedge clk);
+                #2000;
+                release osc;
+            end
+        join
+
+        // Hold start high for frames back to back
+        $display("seq_tb: start held high, frames back to back");
+        falls_before = en_falls;
+        start = 1'b1;
+        wait_frames(3);
 
         // Change test_mode while a frame is being shifted out
         $display("seq_tb: test mode, set in the middle of a transfer");
@@ -317,16 +580,42 @@ module seq_tb;
         test_mode = 1'b1;
         wait_frames(3);
 
-        $display("seq_tb: selects reach the model at random points of its period");
-        skew_on = 1'b1;
-        wait_frames(2);
+        // Change nsel and test_mode in the middle of a count window
+        $display("seq_tb: nsel and test_mode changed in the reference phase");
+        wait_phase(REFERENCE);
+        #2_000_000;
+        nsel = 3'd1;
         test_mode = 1'b0;
         wait_frames(3);
 
+        $display("seq_tb: selects reach the model at random points of its period");
+        skew_on = 1'b1;
+        wait_phase(TEST);
+        #1_000_000;
+        nsel = 3'd0;
+        wait_frames(2);
+        test_mode = 1'b1;
+        wait_frames(2);
+        test_mode = 1'b0;
+        skew_on = 1'b0;
+        wait_frames(2);
+        check(en_falls == falls_before, $sformatf("en fell %0d times while start was held", en_falls - falls_before));
+
+        // Drop start in the middle of a frame, which then runs to its end
+        $display("seq_tb: start dropped in the test phase");
+        frames_before = frames;
+        wait_phase(TEST);
+        start = 1'b0;
+        wait (busy === 1'b0);
+        #(20 * CLOCK_PS);
+        check(frames == frames_before + 1 && en === 1'b0,
+              $sformatf("%0d frames after start fell in the test phase, expected 1", frames - frames_before));
+
         // Reset in the middle of a count window
         $display("seq_tb: reset in the reference phase");
+        start = 1'b1;
         wait_phase(REFERENCE);
-        #40_000_000;
+        #8_000_000;
         pulse_reset("in the reference phase");
         wait_frames(2);
 
@@ -338,25 +627,58 @@ module seq_tb;
         check(bit_index == -1, "decoder idle after reset");
         wait_frames(2);
 
+        // Release reset at offsets around a clk edge, inside the recovery window too
+        for (index = 0; index < 9; index = index + 1) begin
+            $display("seq_tb: reset released %0.0f ps from a clk edge", offsets[index]);
+            wait_phase(TEST);
+            assert_reset($sformatf("before a release at %0.0f ps", offsets[index]));
+            release_reset(offsets[index]);
+            frames_before = frames;
+            wait_frames(1);
+            check(frame_cold[(next_decoded - 1) % LOG_SIZE] === 1'b1, "first frame after reset runs from idle");
+        end
+
         // Stop OSC in one phase
         $display("seq_tb: OSC stopped in the reference phase");
         wait_phase(REFERENCE);
-        #10_000_000;
+        #5_000_000;
         stop_osc();
         wait_phase(TEST);
+        restart_osc();
+        wait_frames(2);
+
+        // Stop OSC in one phase whose timeout bit is not in the middle of the status word
+        $display("seq_tb: OSC stopped in the test phase");
+        wait_phase(TEST);
+        #2_000_000;
+        stop_osc();
+        wait_phase(fourth_phase());
         restart_osc();
         wait_frames(2);
 
         // Stop OSC for a whole frame
         $display("seq_tb: OSC stopped for a whole frame");
         wait_phase(OFFSET);
-        #1;
+        #2;
         stop_osc();
         wait_phase(OFFSET);
         restart_osc();
         wait_frames(3);
 
-        check(frames >= 20, $sformatf("%0d frames decoded, expected 20 or more", frames));
+        // Count every N once, from idle
+        start = 1'b0;
+        wait (busy === 1'b0);
+        #(20 * CLOCK_PS);
+        for (step = 0; step < 6; step = step + 1) begin
+            $display("seq_tb: nsel %0d, N = %0d", step, PERIODS << step);
+            nsel = 3'(step);
+            test_mode = !step[0];
+            single_frame(2);
+        end
+        nsel = 3'd0;
+        test_mode = 1'b0;
+
+        check(frames >= 40, $sformatf("%0d frames decoded, expected 40 or more", frames));
         finish_bench();
     end
 
