@@ -16,21 +16,16 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# Synchronous ports
-# Every port is given 2 ns of the period outside the block. rst_n reaches the registers
-# without a synchroniser, so its release must come from the clk domain and its recovery and
-# removal are timed against the same budget. test_mode also passes a synchroniser inside,
-# but is timed here as a plain input, which is the stricter bound.
-set inputs [get_ports {rst_n test_mode}]
-set outputs [get_ports {sel_sns sel_ref sel_tst sdo}]
-set_input_delay -clock clk -max 2.0 $inputs
-set_input_delay -clock clk -min 0.1 $inputs
+# Outputs
+set outputs [get_ports {en busy sel_sns sel_ref sel_tst sdo}]
 set_output_delay -clock clk -max 2.0 $outputs
 set_output_delay -clock clk -min 0.0 $outputs
 
-# Oscillator input
-# osc has no phase relation to clk and enters a two-flop synchroniser. The bound keeps
-# the wire to the first stage short, and the hold check on it means nothing.
-set_input_delay -clock clk 0.0 [get_ports osc]
-set_max_delay -ignore_clock_latency 2.0 -from [get_ports osc]
-set_false_path -hold -from [get_ports osc]
+# Asynchronous inputs
+# Every input has no phase relation to clk. osc, start, test_mode and nsel enter two-flop
+# synchronisers, and rst_n reaches only the two flops of the reset synchroniser. The bound
+# keeps each wire to its first stage short, and a hold or removal check on them means nothing.
+set asynchronous [get_ports {rst_n start test_mode nsel[*] osc}]
+set_input_delay -clock clk 0.0 $asynchronous
+set_max_delay -ignore_clock_latency 2.0 -from $asynchronous
+set_false_path -hold -from $asynchronous

@@ -504,6 +504,8 @@ module seq_tb;
     end
 
     task automatic finish_bench;
+        if (prints > MAX_PRINTS)
+            $display("seq_tb: %0d more failures not printed", prints - MAX_PRINTS);
         $display("RESULT frames %0d", frames);
         $display("RESULT checks %0d", checks);
         $display("RESULT failures %0d", failures);
