@@ -24,8 +24,12 @@ module supply_frame (
     cesta_seq #(.PERIODS(PERIODS)) sequencer (
         .clk(clk),
         .rst_n(rst_n),
+        .start(1'b1),
         .test_mode(1'b0),
+        .nsel(3'd0),
         .osc(osc[0]),
+        .en(),
+        .busy(),
         .sel_sns(sel_sns),
         .sel_ref(sel_ref),
         .sel_tst(sel_tst),
