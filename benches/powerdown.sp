@@ -10,13 +10,12 @@ VREF sel_ref_src 0 0
 VTST sel_tst_src 0 0
 
 * EN schedule from the oscillator
-* EN falls 2 ns after the first OSC rise past 3.5 us, inside a transfer and as close to its start
-* as a host can, and 2 ns after the first OSC fall past 13 us, inside a reset. Each power-down
-* lasts 3 us. The host's 20 uA stays on through the first and is switched off with EN in the
+* EN falls 2 ns after the first OSC rise past 2 us, inside a transfer and as close to its start
+* as a host can, and 2 ns after the first OSC fall 4 us after the first wake-up began, inside a
+* reset. Each power-down lasts 3 us. The host's 20 uA stays on through the first and is switched off with EN in the
 * second, so the second wake-up starts the reference from zero through its 1 Mohm and 1 pF.
-VARM1 arm1 0 pwl(0 0 3.5u 0 3.501u {vdd})
-VARM2 arm2 0 pwl(0 0 13u 0 13.001u {vdd})
-aosc [osc arm1 arm2] [osc_d arm1_d arm2_d] schedule_in
+VARM1 arm1 0 pwl(0 0 2u 0 2.001u {vdd})
+aosc [osc arm1] [osc_d arm1_d] schedule_in
 .model schedule_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 aoscn osc_d oscn_d schedule_inv
 .model schedule_inv d_inverter rise_delay=10p fall_delay=10p
@@ -29,6 +28,8 @@ aup1 down1 up1 schedule_hold
 aup2 down2 up2 schedule_hold
 .model schedule_hold d_buffer rise_delay=3u fall_delay=3u
 aup1n up1 up1n schedule_inv
+aarm2 up1 arm2_d schedule_wait
+.model schedule_wait d_buffer rise_delay=4u fall_delay=4u
 aup2n up2 up2n schedule_inv
 aoff1 [down1 up1n] off1 schedule_and
 aoff2 [down2 up2n] off2 schedule_and
@@ -49,7 +50,7 @@ set wr_vecnames
 set xtrtol=7
 save v(osc) v(en) v(iref_pin) v(host_off) i(vdd) v(xdut.pd) v(xdut.vint) v(xdut.s) v(xdut.x) v(sns_b) v(sns_a) v(xdut.vrst) v(xdut.vcm) v(xdut.xcore.xota_gate)
 * Start from zero with uic, as the converter benches do, with the same 0.5 ns step limit.
-tran 0.1n 21.5u 0 0.5n uic
+tran 0.1n 17u 0 0.5n uic
 let isupply = -i(vdd)
 let osc = v(osc)
 let en = v(en)

@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests check.tcl]
 source [file join $root benches post periods.tcl]
 source [file join $root benches post powerdown.tcl]
+source [file join $root benches post single.tcl]
 source [file join $root tests cases make_waves.tcl]
 
 # Run the report and return its figures as a dict
@@ -306,6 +307,60 @@ check powerdown_post_exits_nonzero {
     set folder [file join $work powerdown_none]
     set env(SIGNOFF_DIR) $folder
     expect_error {exec tclsh [file join $root benches post powerdown.tcl]} "*powerdown:*"
+}
+
+puts "post: single frame"
+set frame_known "status 20484\noffset 120\nreference 320\ntest 220\nsensor 420\n"
+proc single_figures {folder} {
+    set ::env(SIGNOFF_DIR) $folder
+    set handle [open |[list tclsh [file join $::root benches post single.tcl]] r]
+    set output [read $handle]
+    close $handle
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+check single_known {
+    set folder [file join $work single_known]
+    write_single_case $folder 60e-9 {{1e-6 9e-6}} $frame_known
+    set figures [single_figures $folder]
+    expect_equal [dict get $figures mode] 1
+    expect_equal [dict get $figures nsel] 2
+    expect_equal [dict get $figures timeouts] 4
+    expect_near [dict get $figures m_test] 0.5 1e-6
+    expect_near [dict get $figures sensor_pf] 12.0 1e-4
+    expect_near [dict get $figures frame_us] 8.0 0.02
+    expect_near [dict get $figures idle_ua] 0.06 1e-4
+}
+check single_missing_frame_fails {
+    set folder [file join $work single_missing]
+    write_single_case $folder 60e-9 {{1e-6 9e-6}} $frame_known
+    file delete [file join $folder frame.txt]
+    expect_error {single::report $folder 1.2} "*no received frame*"
+}
+check single_garbled_frame_fails {
+    set folder [file join $work single_garbled]
+    write_single_case $folder 60e-9 {{1e-6 9e-6}} "status 20484\noffset -12\n"
+    expect_error {single::report $folder 1.2} "*not a field and a count*"
+}
+check single_missing_field_fails {
+    set folder [file join $work single_field]
+    write_single_case $folder 60e-9 {{1e-6 9e-6}} "status 0\noffset 1\nreference 3\ntest 2\n"
+    expect_error {single::report $folder 1.2} "*no sensor*"
+}
+check single_two_frames_fail {
+    set folder [file join $work single_two]
+    write_single_case $folder 60e-9 {{1e-6 4e-6} {5e-6 9e-6}} $frame_known
+    expect_error {single::report $folder 1.2} "*needs one frame*"
+}
+check single_post_exits_nonzero {
+    set folder [file join $work single_missing]
+    set env(SIGNOFF_DIR) $folder
+    expect_error {exec tclsh [file join $root benches post single.tcl]} "*single:*"
 }
 
 puts "$passed passed, $failed failed"

@@ -99,6 +99,34 @@ proc write_powerdown_wave {path vdd windows extra_pulse} {
     close $handle
 }
 
+# Write a single-frame folder: EN high from 1 to 9 us, the deck's stop mark at 12.5 us, 250 uA
+# while EN is high, 1 uA to 11 us and idle after that
+proc write_single_case {folder idle en_pulses frame_lines} {
+    file mkdir $folder
+    set handle [open [file join $folder wave.txt] w]
+    puts $handle "time osc en busy done isupply"
+    for {set step 0} {$step <= 1300} {incr step} {
+        set time [expr {$step * 10e-9}]
+        set en 0.0
+        foreach pulse $en_pulses {
+            lassign $pulse rise fall
+            if {$time >= $rise && $time < $fall} {
+                set en 1.2
+            }
+        }
+        set supply [expr {$en > 0 ? 250e-6 : ($time < 11e-6 ? 1e-6 : $idle)}]
+        set done [expr {$time >= 12.5e-6 ? 1.2 : 0.0}]
+        puts $handle [format "%.6e 0 %.3f 0 %.3f %.6e" $time $en $done $supply]
+    }
+    close $handle
+    set handle [open [file join $folder caps.txt] w]
+    puts $handle "reference_pf = 8.0"
+    close $handle
+    set handle [open [file join $folder frame.txt] w]
+    puts -nonewline $handle $frame_lines
+    close $handle
+}
+
 # Write the known-answer cases into a folder
 proc write_cases {folder} {
     file mkdir $folder
