@@ -171,62 +171,62 @@ A normal frame has offset, reference, test and sensor phases of 130 periods each
 
 ## Reading noise
 
-From `make model-noise` at commit ec641ec, 2026-12-25, with the parameter file build/model/tt/model.params (benches/model/run.tcl, signoff sim signoff/cesta_cap.toml model --corner tt, commit 8f2f32c). Each case is 200 single-shot frames as the sequencer counts them: en rises at a random phase of the 100 MHz clock (+frame_seed=1), the window opens after two skipped periods, six more after power-up, and each count is the clock cycles between edges of OSC through a two-flop synchroniser. The model adds its jitter estimate (+cesta_seed=1). The reading is C_REF (count_X - count_OFF) / (count_REF - count_OFF) with the model's C_REF, and the noise is the rms deviation of the readings about their mean. With 200 frames the rms is good to about 5% (one standard deviation). The effective bits are those of an ideal quantizer over the 16 pF span with the same rms error, log2(16 pF / (sqrt(12) noise)). The frame runs from the first edge of OSC to the last counted edge and leaves out the wake-up.
+From `make model-noise` at commit 1f81b77, 2026-12-25, with the parameter file build/model/tt/model.params (benches/model/run.tcl, signoff sim signoff/cesta_cap.toml model --corner tt, commit 1f81b77). Each case is 200 single-shot frames as the sequencer counts them: en rises at a random phase of the 100 MHz clock (+frame_seed=1), the window opens after two skipped periods, six more after power-up, and each count is the clock cycles between edges of OSC through a two-flop synchroniser. The model adds its jitter estimate (+cesta_seed=1). The reading is C_REF (count_X - count_OFF) / (count_REF - count_OFF) with the model's C_REF, and the noise is the rms deviation of the readings about their mean. With 200 frames the rms is good to about 5% (one standard deviation). The effective bits are those of an ideal quantizer over the 16 pF span with the same rms error, log2(16 pF / (sqrt(12) noise)). The frame runs from the first edge of OSC to the last counted edge and leaves out the wake-up.
 
 | N | C_X (pF) | Frames | Mean reading (pF) | Noise (fF rms) | Noise (ppm of 16 pF) | Effective bits | Frame (us) |
 |---|---|---|---|---|---|---|---|
-| 32 | 1 | 200 | 0.9990 | 10.53 | 658 | 8.78 | 56.1 |
-| 32 | 8 | 200 | 7.9984 | 10.68 | 668 | 8.76 | 62.3 |
-| 32 | 16 | 200 | 15.9989 | 19.42 | 1214 | 7.89 | 69.4 |
-| 64 | 1 | 200 | 0.9995 | 6.66 | 416 | 9.44 | 106.0 |
-| 64 | 8 | 200 | 7.9977 | 7.07 | 442 | 9.35 | 118.0 |
-| 64 | 16 | 200 | 15.9977 | 12.62 | 789 | 8.52 | 131.8 |
-| 128 | 1 | 200 | 0.9998 | 4.24 | 265 | 10.09 | 205.8 |
-| 128 | 8 | 200 | 7.9980 | 4.70 | 294 | 9.94 | 229.5 |
-| 128 | 16 | 200 | 15.9973 | 8.65 | 540 | 9.06 | 256.6 |
-| 256 | 1 | 200 | 0.9989 | 3.09 | 193 | 10.55 | 405.4 |
-| 256 | 8 | 200 | 7.9971 | 3.10 | 194 | 10.54 | 452.4 |
-| 256 | 16 | 200 | 15.9964 | 5.39 | 337 | 9.74 | 506.1 |
-| 512 | 1 | 200 | 0.9992 | 2.00 | 125 | 11.17 | 804.5 |
-| 512 | 8 | 200 | 7.9978 | 2.13 | 133 | 11.08 | 898.2 |
-| 512 | 16 | 200 | 15.9977 | 4.02 | 251 | 10.17 | 1005.3 |
-| 1024 | 1 | 200 | 0.9991 | 1.44 | 90 | 11.64 | 1602.9 |
-| 1024 | 8 | 200 | 7.9976 | 1.68 | 105 | 11.42 | 1789.9 |
-| 1024 | 16 | 200 | 15.9973 | 3.01 | 188 | 10.58 | 2003.6 |
+| 32 | 1 | 200 | 0.9988 | 10.95 | 684 | 8.72 | 56.1 |
+| 32 | 8 | 200 | 7.9978 | 11.46 | 716 | 8.65 | 62.3 |
+| 32 | 16 | 200 | 15.9985 | 20.77 | 1298 | 7.80 | 69.4 |
+| 64 | 1 | 200 | 0.9998 | 6.36 | 398 | 9.50 | 106.1 |
+| 64 | 8 | 200 | 7.9976 | 7.11 | 445 | 9.34 | 118.1 |
+| 64 | 16 | 200 | 15.9976 | 13.29 | 830 | 8.44 | 131.8 |
+| 128 | 1 | 200 | 0.9995 | 4.24 | 265 | 10.09 | 205.9 |
+| 128 | 8 | 200 | 7.9976 | 4.96 | 310 | 9.86 | 229.6 |
+| 128 | 16 | 200 | 15.9971 | 8.31 | 520 | 9.12 | 256.6 |
+| 256 | 1 | 200 | 0.9988 | 3.12 | 195 | 10.53 | 405.6 |
+| 256 | 8 | 200 | 7.9970 | 3.17 | 198 | 10.51 | 452.6 |
+| 256 | 16 | 200 | 15.9961 | 5.51 | 345 | 9.71 | 506.2 |
+| 512 | 1 | 200 | 0.9991 | 2.03 | 127 | 11.15 | 805.0 |
+| 512 | 8 | 200 | 7.9977 | 2.20 | 138 | 11.04 | 898.5 |
+| 512 | 16 | 200 | 15.9976 | 4.17 | 261 | 10.11 | 1005.4 |
+| 1024 | 1 | 200 | 0.9990 | 1.46 | 91 | 11.63 | 1603.7 |
+| 1024 | 8 | 200 | 7.9975 | 1.67 | 104 | 11.44 | 1790.5 |
+| 1024 | 16 | 200 | 15.9972 | 3.05 | 191 | 10.56 | 2003.8 |
 
 ## Energy and average power
 
-From `make model-power` (benches/model/power.tcl) at commit ec641ec, 2026-12-25, on the reading noise record above (make model-noise at commit ec641ec with build/model/tt/model.params). The figures are active VDD current 262.5 uA, idle VDD current 0.05 uA with EN low (placeholder), wake-up 2.5 us (placeholder), VDD 1.20 V, host reference 20 uA. The idle and wake figures are placeholders until the power-down circuit has its own transistor figures. A frame is active from EN rising to the last counted edge, which is the wake-up plus the model's run from the first edge of OSC over the warm-up and the four phases. The converter draws its active current over the whole active time and its idle current for the rest. The energy per step is the frame energy with the reference over 2 to the effective bits at 16 pF, E_frame / 2^ENOB.
+From `make model-power` (benches/model/power.tcl) at commit 1f81b77, 2026-12-25, on the reading noise record above (make model-noise at commit 1f81b77 with build/model/tt/model.params). The figures are active VDD current 262.5 uA, idle VDD current 0.075 uA with EN low, wake-up 2.67 us, VDD 1.20 V, host reference 20 uA. A frame is active from EN rising to the last counted edge, which is the wake-up plus the model's run from the first edge of OSC over the warm-up and the four phases. The converter draws its active current over the whole active time and its idle current for the rest. The energy per step is the frame energy with the reference over 2 to the effective bits at 16 pF, E_frame / 2^ENOB.
 
 | N | C_X (pF) | Active time (us) | Converter (nJ) | With the reference (nJ) | Effective bits at 16 pF | Energy per step (pJ) |
 |---|---|---|---|---|---|---|
-| 32 | 8 | 64.8 | 20.41 | 21.97 | 7.89 | 92.4 |
-| 32 | 16 | 71.9 | 22.64 | 24.37 | 7.89 | 102.5 |
-| 64 | 8 | 120.5 | 37.97 | 40.86 | 8.52 | 111.6 |
-| 64 | 16 | 134.3 | 42.30 | 45.52 | 8.52 | 124.3 |
-| 128 | 8 | 232.0 | 73.08 | 78.64 | 9.06 | 147.2 |
-| 128 | 16 | 259.1 | 81.60 | 87.82 | 9.06 | 164.4 |
-| 256 | 8 | 454.9 | 143.29 | 154.21 | 9.74 | 180.1 |
-| 256 | 16 | 508.6 | 160.22 | 172.43 | 9.74 | 201.4 |
-| 512 | 8 | 900.7 | 283.73 | 305.35 | 10.17 | 265.8 |
-| 512 | 16 | 1007.8 | 317.45 | 341.64 | 10.17 | 297.4 |
-| 1024 | 8 | 1792.4 | 564.61 | 607.63 | 10.58 | 396.4 |
-| 1024 | 16 | 2006.1 | 631.92 | 680.06 | 10.58 | 443.7 |
+| 32 | 8 | 65.0 | 20.47 | 22.03 | 7.80 | 99.1 |
+| 32 | 16 | 72.1 | 22.70 | 24.43 | 7.80 | 109.8 |
+| 64 | 8 | 120.7 | 38.03 | 40.93 | 8.44 | 117.8 |
+| 64 | 16 | 134.5 | 42.35 | 45.58 | 8.44 | 131.2 |
+| 128 | 8 | 232.2 | 73.15 | 78.73 | 9.12 | 141.7 |
+| 128 | 16 | 259.3 | 81.67 | 87.89 | 9.12 | 158.2 |
+| 256 | 8 | 455.2 | 143.40 | 154.32 | 9.71 | 184.1 |
+| 256 | 16 | 508.9 | 160.29 | 172.50 | 9.71 | 205.8 |
+| 512 | 8 | 901.2 | 283.88 | 305.51 | 10.11 | 275.9 |
+| 512 | 16 | 1008.1 | 317.54 | 341.74 | 10.11 | 308.6 |
+| 1024 | 8 | 1793.2 | 564.85 | 607.89 | 10.56 | 402.1 |
+| 1024 | 16 | 2006.5 | 632.05 | 680.20 | 10.56 | 449.9 |
 
 The average power uses the longer of the 8 and 16 pF frames. With the reference switched, the host turns its current off with EN and it costs VDD times the current only while active. Left on, it costs VDD times the current always. A rate whose frame period is shorter than the active time is left blank.
 
 ![Average power against frame rate](power_vs_rate.png)
 
-The plot is drawn from the model by `make model-power` at commit ec641ec with the 16 pF frame, active VDD current 262.5 uA, idle VDD current 0.05 uA with EN low (placeholder), wake-up 2.5 us (placeholder).
+The plot is drawn from the model by `make model-power` at commit 1f81b77 with the 16 pF frame, active VDD current 262.5 uA, idle VDD current 0.075 uA with EN low, wake-up 2.67 us.
 
 Average power in uW, from the model with the figures above.
 
 | N | Reference | 1/s | 2/s | 5/s | 10/s | 20/s | 50/s | 100/s | 200/s | 500/s | 1000/s | 2000/s | 4000/s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 32 | switched | 0.0844 | 0.109 | 0.182 | 0.304 | 0.547 | 1.28 | 2.5 | 4.93 | 12.2 | 24.4 | 48.8 | 97.5 |
-| 32 | on | 24.1 | 24.1 | 24.2 | 24.3 | 24.5 | 25.2 | 26.3 | 28.6 | 35.4 | 46.7 | 69.3 | 115 |
-| 128 | switched | 0.148 | 0.236 | 0.499 | 0.938 | 1.82 | 4.45 | 8.84 | 17.6 | 44 | 87.9 | 176 | |
-| 128 | on | 24.1 | 24.2 | 24.5 | 24.9 | 25.7 | 28.1 | 32.2 | 40.4 | 64.9 | 106 | 187 | |
-| 1024 | switched | 0.74 | 1.42 | 3.46 | 6.86 | 13.7 | 34.1 | 68.1 | 136 | | | | |
-| 1024 | on | 24.7 | 25.3 | 27.2 | 30.4 | 36.7 | 55.6 | 87.2 | 150 | | | | |
+| 32 | switched | 0.114 | 0.139 | 0.212 | 0.334 | 0.578 | 1.31 | 2.53 | 4.97 | 12.3 | 24.5 | 48.9 | 97.8 |
+| 32 | on | 24.1 | 24.1 | 24.2 | 24.3 | 24.5 | 25.2 | 26.4 | 28.6 | 35.4 | 46.8 | 69.5 | 115 |
+| 128 | switched | 0.178 | 0.266 | 0.529 | 0.969 | 1.85 | 4.48 | 8.88 | 17.7 | 44 | 88 | 176 | |
+| 128 | on | 24.2 | 24.3 | 24.5 | 24.9 | 25.7 | 28.2 | 32.3 | 40.4 | 64.9 | 106 | 187 | |
+| 1024 | switched | 0.77 | 1.45 | 3.49 | 6.89 | 13.7 | 34.1 | 68.1 | 136 | | | | |
+| 1024 | on | 24.7 | 25.4 | 27.2 | 30.4 | 36.7 | 55.7 | 87.3 | 150 | | | | |
 
