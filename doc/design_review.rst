@@ -264,6 +264,62 @@ These cases came out of those runs.
        68.6 and 62.9 degrees.
      - stab_vrst at every corner over every selection, row pm_vrst (45 degrees or more).
 
+Review of the power-down plan
+-----------------------------
+
+The plan's section on power-down, single-shot frames and the period count was read against the
+cells as they stood. These cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the circuit
+     - Covered by
+   * - DR24
+     - rst_n released every register directly. A release within the registers' recovery time of
+       a clk edge leaves some registers reset and others not, so the first frame can start in a
+       mixed state.
+     - major
+     - rst_n is asserted asynchronously and released through a two-flop synchroniser, so every
+       other register leaves reset on the same clk edge.
+     - The seq bench releases rst_n at -3000, -300, -100, -1, 0, 1, 100, 300 and 3000 ps from a
+       clk edge and checks the first frame (failures 0 over 1306 checks). The recovery window
+       itself is not modelled at RTL.
+   * - DR28
+     - A power-down that only cut the block bias would leave the IREF node on, and that node also
+       feeds the PMOS master, the VRST amplifier's tail and the follower sinks: 20 uA or more from
+       VDD against 0.1 uA. The host's 20 uA alone costs 24 uW at 1.2 V.
+     - serious
+     - EN low ties IREF to VSS through an NMOS, holds the PMOS master off, cuts both ladders and
+       both followers' drains and clamps every bias diode, V_INT, S, X, the bus and M3's gate
+       low. The datasheet asks the host to switch its reference with EN and gives the average
+       power both ways.
+     - powerdown at every corner (rows idle_current_tt, idle_current, wake_up, osc_short_pulses):
+       0.075, 0.040 and 1.243 uA, wake-up 2.67, 2.92 and 2.78 us at tt, ss_cold and ff_hot, the
+       pin at 8.1 mV with the host's 20 uA left on (signoff sim at 1f81b77). Planted fault
+       comparator_ladder_left_on.
+   * - DR29
+     - The datasheet gave systematic errors only. Jitter and count quantization set the noise of
+       a reading, which a user needs to pick N and the frame rate.
+     - major
+     - The datasheet gives the rms noise at 1, 8 and 16 pF for each N from 32 to 1024, with the
+       energy per frame and per step, from the model.
+     - ``make model-noise`` and ``make model-power`` (doc/model_records.md): 8.31 fF rms at
+       16 pF and N = 128, 9.1 effective bits, at tt.
+   * - DR31
+     - V_CM comes from a ladder on VDD, so the period's slope and Q_OFF follow VDD and the
+       three-signal ratio cancels VDD only while it holds still over a frame.
+     - major
+     - No change in the circuit. A V_CM taken from the reference current was tried and not taken
+       (doc/design_notes.md): it lowered the worst sensitivity only to 0.33 %/% with a sign that
+       changes across corners, and cost 23 uW and op-amp headroom. The datasheet states the
+       sensitivity and the supply stability a host needs for 0.1% of reading.
+     - supply at every corner, row supply_sensitivity (within 1 %/%).
+
 Found while building
 --------------------
 

@@ -5,11 +5,12 @@ floating capacitive sensor of 1 to 16 pF as the period of a relaxation oscillato
 1.32 V and -20 to 85 C. A charge-transfer control loop draws the sensor's drive plate to ground
 at the reference current, so the 8 pF integrator stays within a 0.35 V window even with a 16 pF
 sensor. The sequencer cesta_seq reads the offset, the on-chip 8 pF reference and the sensor in
-turn, counts the 100 MHz clock over 128 periods in each phase and shifts the counts out on one
-pin. You form the three-signal ratio M = (N_X - N_OFF) / (N_REF - N_OFF), which is C_X / C_REF,
+turn, counts the 100 MHz clock over N periods in each phase (32 to 1024, 128 by default) and
+shifts the counts out on one pin. You form the three-signal ratio M = (N_X - N_OFF) / (N_REF - N_OFF), which is C_X / C_REF,
 so the offset term and the parasitics common to the phases cancel. A test mode reads the on-chip
 4 pF test capacitor, whose ratio must be 0.5, so a production tester can check every die
-without a sensor.
+without a sensor. Between readings the sequencer powers the converter down with EN, so a patch
+that reads 10 times a second spends about 1 uW on average.
 
 The IP has two parts. cesta_top is the analog converter (hand-written SPICE, with the core of
 integrator op-amp, control OTA, M3, C_INT and C_OFF drawn in Magic). cesta_seq is synthesisable
@@ -21,7 +22,8 @@ real-number model of cesta_top for system simulation.
 | cesta_top pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IREF | input | 20 uA reference current, sunk |
+| IREF | input | 20 uA reference current, sunk; tied to VSS while EN is low |
+| EN | input | high converts, low powers down |
 | SNS_A | analog | sensor drive plate |
 | SNS_B | analog | sensor pickup plate |
 | SEL_SNS, SEL_REF, SEL_TST | input | capacitor selects, any combination, none selected is the offset phase |
@@ -30,11 +32,18 @@ real-number model of cesta_top for system simulation.
 | cesta_seq port | direction | function |
 |---|---|---|
 | clk | input | 100 MHz count clock |
-| rst_n | input | asynchronous reset, active low |
-| test_mode | input | selects the test frame, through a two-flop synchroniser |
+| rst_n | input | reset, active low, asserted asynchronously and released through a two-flop synchroniser |
+| start | input | a pulse runs one frame, held high runs frames back to back |
+| test_mode | input | selects the test frame |
+| nsel[2:0] | input | N = 32 x 2^nsel periods a phase |
 | osc | input | from OSC, asynchronous, through a two-flop synchroniser |
-| sel_sns, sel_ref, sel_tst | output | to SEL_SNS, SEL_REF, SEL_TST |
+| en | output | to EN, high while a frame is counted |
+| busy | output | high from the frame's start to its last bit on sdo |
+| sel_sns, sel_ref, sel_tst | output | to SEL_SNS, SEL_REF, SEL_TST, low while en is low |
 | sdo | output | serial frame, low when idle |
+
+start, test_mode and nsel pass two-flop synchronisers, and test_mode and nsel are taken when a
+frame starts.
 
 ## Operation
 
@@ -52,7 +61,7 @@ op-amp's input swing between phases. Every term but the first is removed by the 
 ratio. The slope is about 26 ns/pF, and the offset period about 300 ns at tt.
 
 A frame has four phases. The sequencer changes the selects at the start of a phase, discards
-the period in which they change and the next two, then counts clk over 128 periods.
+the period in which they change and the next two, then counts clk over N periods.
 
 | phase | selects (sns ref tst) | normal frame | test frame |
 |---|---|---|---|
@@ -61,9 +70,9 @@ the period in which they change and the next two, then counts clk over 128 perio
 | 3 | 0 0 1 | test | test |
 | 4 | 1 0 0 or 0 1 1 | sensor | reference plus test |
 
-After a reset the first offset phase discards six more periods, because the converter's
-periods settle for about six periods after power-up. doc/sequencer.md gives the serial format,
-the flag of a phase whose OSC stopped, and the reset behaviour.
+The first phase after EN rises discards six more periods, because the converter's periods
+settle for about six periods after it wakes. doc/sequencer.md gives the serial format, the
+status word, the flag of a phase whose OSC stopped, and the reset behaviour.
 
 ## Timing
 
@@ -81,10 +90,111 @@ measured at each corner).
 | mean count of a 128-period window, 8 pF, model | 6554 | 7175 | 6133 | clk cycles |
 
 A phase whose OSC shows no rising edge for 1024 clk cycles (10.24 us) ends with the count
-65535, and the frame goes on. The four counts are shifted out MSB first after a start bit, one
-bit per clk cycle on the rising edge, 65 cycles in all, so you should sample sdo on the falling
-edge. After a reset the first offset phase lets eight periods pass before it counts, so the
-first frame is valid once the supply and IREF are up.
+1048575 (all 20 bits set) and its timeout bit in the status word, and the frame goes on. The
+status word and the four 20-bit counts are shifted out MSB first after a start bit, one bit per
+clk cycle on the rising edge, 97 cycles in all, so you should sample sdo on the falling edge.
+The first phase after EN rises lets eight periods pass before it counts, so the first frame
+after a wake-up is valid.
+
+## Power-down and single-shot frames
+
+With EN low the converter draws only leakage. The IREF pin is tied to VSS, so no mirror on it
+conducts whatever the host's source does. Every VDD branch is off, both ladders and the two
+followers included, and every node that would float is held. A transfer under way when EN falls
+runs on for about 35 ns before OSC is forced low, and no new transfer starts, so OSC never
+carries a pulse shorter than 20 ns.
+
+| EN | state |
+|---|---|
+| high | converting |
+| low | IREF tied to VSS, bias, ladders, followers, op-amp, OTA and comparator off; every capacitor shorted plate to plate; the bus, X, S, V_INT and M3's gate held at ground; OSC low |
+
+The powerdown bench lets EN fall 2 ns into a transfer and again just into a reset, holds it low
+for 3 us each time and raises it again. The host's 20 uA stays on through the first power-down
+and is switched off with EN in the second, so the second wake-up starts the reference from zero
+through the bench's 1 Mohm and 1 pF. The figures below are from `signoff sim` of powerdown at
+each corner at commit 1f81b77 (schematic with the drawn core extracted). The idle current is
+the VDD current averaged over the last microsecond of each power-down, the larger of the two.
+The wake-up is from EN rising to the end of the fourth period, the longer of the two.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| VDD current with EN low | at most 0.1 at tt, 2 at every corner | 0.075 | 0.040 | 1.243 | uA |
+| current into IREF, host's 20 uA left on | | 19.99 | | | uA |
+| IREF pin, host's 20 uA left on | | 8.1 | | | mV |
+| wake-up to the end of the fourth period | at most 5 | 2.67 | 2.92 | 2.78 | us |
+| OSC pulses shorter than 20 ns over both EN edges | 0 | 0 | 0 | 0 | |
+
+You should switch the 20 uA reference off with EN, because left on it costs 20 uA times the
+host's supply whatever the converter does (24 uW at 1.2 V). A single reading then runs as
+follows:
+
+1. Raise start for at least two clk cycles. The sequencer raises en and busy, and the host
+   turns its reference on with en.
+2. The converter wakes within 5 us and the sequencer counts the four phases.
+3. en falls at the last counted edge. The host turns its reference off, and the converter is
+   powered down again.
+4. The frame is shifted out on sdo, and busy falls after the last bit.
+
+```
+start    __/--\________________________________________________________________
+en       ________/------------------------------------------\___________________
+IREF     ________/------------------------------------------\___________________
+OSC      ___________..wake..|_|-|_|-|  offset  reference  test  sensor  _________
+busy     ________/--------------------------------------------------------\_____
+sdo      ___________________________________________________/S\[status][counts]\_
+```
+
+The single bench runs this on transistors at tt. cesta_seq, compiled with four periods a phase,
+starts one frame from power-down through d_cosim, drives EN and the selects, and returns the
+converter to power-down. In the run at commit 1f81b77 it sent the counts 122, 206, 164 and 248
+(offset, reference, test and a 12 pF sensor) with no timeout bit, which give M = 0.5000 for the
+test capacitor and 12.03 pF at the resolution of four periods. EN was high for 15.12 us, and the
+converter drew 0.071 uA from VDD after the frame.
+
+## Reading noise and average power
+
+Jitter and count quantization set the noise of a reading. The table is from the model with its
+jitter estimate, over 200 single-shot frames a case with fixed seeds, each frame starting at a
+random phase of the clock (`make model-noise` at commit 1f81b77, tt, doc/model_records.md).
+The effective bits are those of an ideal quantizer over the 16 pF span with the same rms error.
+
+| N | 1 pF (fF rms) | 8 pF (fF rms) | 16 pF (fF rms) | Effective bits at 16 pF | Frame at 16 pF (us) |
+|---|---|---|---|---|---|
+| 32 | 10.95 | 11.46 | 20.77 | 7.80 | 69.4 |
+| 64 | 6.36 | 7.11 | 13.29 | 8.44 | 131.8 |
+| 128 | 4.24 | 4.96 | 8.31 | 9.12 | 256.6 |
+| 256 | 3.12 | 3.17 | 5.51 | 9.71 | 506.2 |
+| 512 | 2.03 | 2.20 | 4.17 | 10.11 | 1005.4 |
+| 1024 | 1.46 | 1.67 | 3.05 | 10.56 | 2003.8 |
+
+The jitter outweighs the quantization at every N, so the noise falls roughly as the square
+root of N. A frame costs the active current (262.5 uA at 1.2 V, 0.315 mW) from EN rising to the
+last counted edge, wake-up included. At N = 128 and 16 pF that is 259.3 us and 81.7 nJ, or
+87.9 nJ with the host's reference. The energy per conversion step, E_frame / 2^ENOB with the
+reference and the effective bits at 16 pF, is 158 pJ. The average power below is from
+`make model-power` at commit 1f81b77 with the idle current and wake-up of the powerdown bench at
+tt (0.075 uA, 2.67 us).
+
+| N | Reference | 10 frames/s (uW) | 1000 frames/s (uW) |
+|---|---|---|---|
+| 32 | switched with EN | 0.334 | 24.5 |
+| 32 | left on | 24.3 | 46.8 |
+| 128 | switched with EN | 0.969 | 88.0 |
+| 128 | left on | 24.9 | 106 |
+| 1024 | switched with EN | 6.89 | too fast for N |
+| 1024 | left on | 30.4 | too fast for N |
+
+![Average power against frame rate](power_vs_rate.png)
+
+## Supply sensitivity
+
+The three-signal ratio cancels VDD only while it holds still over a frame, because V_CM and
+the C_OFF step follow VDD. The supply bench reads a 12 pF sensor with VDD stepped up by 1%
+between the reference and the sensor phase.
+
+SUPPLY_TABLE
+
 
 ## Specification
 
@@ -213,8 +323,9 @@ stayed within 0.3% of the true value at every corner (doc/model_records.md).
 ## Sequencer implementation
 
 cesta_seq runs through the kit's stock OpenROAD flow (flow/, the bench flow) with slow and fast
-corners and a 5% derate. In the run named under Specification it placed and routed 726 cells
-(fillers excluded) with no route or antenna violation. The asynchronous osc input is bounded
-at 2 ns into its synchroniser and is not held to a hold check. rst_n drives every register's
-reset directly, so it must be released in step with clk. The table in the Specification gives
-the slacks.
+corners and a 5% derate. With start, en, busy, nsel and the status word it placed and routed
+1080 cells with no route or antenna violation, with setup slack of 1.632 and 1.854 ns and hold
+slack of 0.331 and 0.111 ns at the slow and fast corners (`signoff sim` of flow at commit
+df39991). The asynchronous inputs (osc, start, test_mode, nsel and rst_n into its synchroniser)
+are bounded at 2 ns and are not held to a hold check. rst_n is released through two flops, so
+you can release it at any time.

@@ -396,6 +396,34 @@ at tt unless an entry names another view or corner.
   OSC at the sensor phase's select change at every corner. `make sim BENCH=convert CORNER=tt`
   at 4b43653 read 11.994 pF (offset 305.72 ns, reference 514.49 ns, sensor 617.91 ns).
 
+## Power-down
+
+- The first power-down bench drew 158 uA from VDD with EN low at tt (transfer entry, 97 uA from
+  a reset). A scratch run of cesta_top held in power-down from power-up, with each block on its
+  own 0 V supply source, put it in the op-amp. With its tail off, the first-stage node settled at
+  0.55 V between two devices that were both off, and the 25 um drive was half on into V_INT,
+  which the comparator's clamp held low. Holding V_INT at VDD instead cut it to 20 nA of
+  converter current but left the sink's gate at 0.1 V. The fix is inside the core: a PMOS pulls
+  the first stage to VDD and an NMOS the sink's gate to ground, so the core has PD and PDB
+  ports, and its script draws the two switches and a third on M3's gate, which the hold switch
+  had left at 0.22 V 3 us into the power-down. The redrawn core passes DRC, LVS and the rule
+  checks (330.0 x 149.9 um).
+- With that, the same scratch run at ff_hot still drew 3.17 uA, 2.14 uA of it in cesta_bias.
+  Cutting the VRST follower's and its twin's drains with PMOS switches took cesta_bias to
+  0.20 uA and the whole converter to 1.23 uA, against 2 uA. The followers are low-Vt devices
+  60 um wide, and with their gates held low they still had VDD across them. At tt the converter
+  then drew 73 nA in the scratch run, of which 23 nA in the phase logic and 19 nA in the
+  multiplexer's kit cells.
+- With the host's reference starting from zero at EN rising, the comparator chattered while its
+  bias came up and put pulses of 14.1 and 10.7 ns on OSC about 0.13 us after EN rose (tt), which
+  the sequencer's synchroniser can miss or count twice. The phase logic now admits the
+  comparator only 0.3 us after DOWN falls (READY, an RC that is cleared at once on power-down),
+  and the bench counted no pulse under 20 ns at any corner; the shortest was 44.8 ns at tt.
+- The power-down bench first took 21.5 us a corner. EN now first falls after 2 us instead of
+  3.5 us, and the second power-down starts 4 us after the first wake-up instead of at a fixed
+  13 us, so it takes 17 us, with the same figures (tt 0.07510 and 0.07497 uA, 2.67240 us both
+  times).
+
 ## Sequencer in the transistor runs
 
 - The test-mode bench takes its selects from cesta_seq through d_cosim, with a count of four
