@@ -191,10 +191,20 @@ tt (0.075 uA, 2.67 us).
 
 The three-signal ratio cancels VDD only while it holds still over a frame, because V_CM and
 the C_OFF step follow VDD. The supply bench reads a 12 pF sensor with VDD stepped up by 1%
-between the reference and the sensor phase.
+between the reference and the sensor phase. The figures are from `signoff sim` of supply at
+each corner at commit 4978dd4 (schematic with the drawn core extracted). The sensitivity is the change of the
+reading in percent for a 1% change of VDD, and the stability is the largest change of VDD over
+one frame that keeps the reading within 0.1%.
 
-SUPPLY_TABLE
+| Figure | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| reading with VDD steady | 11.994 | 11.993 | 11.987 | pF |
+| reading with VDD 1% higher in the sensor phase | 12.075 | 12.039 | 12.091 | pF |
+| sensitivity | 0.683 | 0.386 | 0.872 | % of reading per % of VDD |
+| supply stability for 0.1% of reading | 0.146 (1.76 mV) | 0.259 (2.80 mV) | 0.115 (1.51 mV) | % of VDD |
 
+You should therefore keep VDD within about 1.5 mV over a frame. A step that lands between
+frames does not matter, because each frame forms its own ratio.
 
 ## Specification
 
