@@ -18,6 +18,7 @@ procedure with its sizes at the top, so a group can be redrawn alone.
 | C_INT and C_OFF | nine 1 pF units of one 3 x 3 array, C_OFF at the lower right |
 | control-loop zero | a 4.6 pF cap_cmim (55.4 um square) beside the array, 34 kohm of rppd |
 | resistors | straight rppd segments in series, in a substrate ring |
+| power-down switches | a PMOS on the op-amp's first stage beside its drive, NMOS on the sink's gate and on M3's gate in the sink and M3 rings, with PD and PDB as ports |
 
 Every rppd segment carries its own contact heads, so the drawn length is set to give the
 schematic's resistance rather than its length. The sink bias resistor (w 0.5 um, l 30 um with nine
