@@ -8,12 +8,14 @@ onto the 8 pF integrator and the integrator stays linear. The host reads the off
 8 pF reference and the sensor in turn and forms the three-signal ratio
 M = (T_X - T_OFF) / (T_REF - T_OFF), which is C_X / C_REF. A test mode reads the on-chip 4 pF
 test capacitor, whose ratio must be 0.5, so a production tester can check every die without a
-sensor.
+sensor. Between readings the converter is powered down with EN and draws under 0.1 uA at tt, so
+a patch that reads ten times a second spends about 1 uW on average.
 
 The IP has three parts: cesta_top, the analog converter in hand-written SPICE on the kit's
 devices, with its core (integrator op-amp, control OTA, M3, C_INT and C_OFF) drawn in Magic;
-cesta_seq, a synthesisable SystemVerilog sequencer that counts a 100 MHz clock over 128 periods
-in each phase and shifts the counts out on one pin; and cesta_model, a real-number SystemVerilog
+cesta_seq, a synthesisable SystemVerilog sequencer that wakes the converter, counts a 100 MHz
+clock over N periods in each phase (32 to 1024), powers the converter down and shifts a status
+word and the counts out on one pin; and cesta_model, a real-number SystemVerilog
 model of cesta_top for system simulation.
 
 ```
@@ -43,7 +45,8 @@ about 26 ns/pF. doc/datasheet.md describes operation, timing and integration in 
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IREF | input | 20 uA reference current, sunk |
+| IREF | input | 20 uA reference current, sunk; tied to VSS while EN is low |
+| EN | input | high converts, low powers down |
 | SNS_A, SNS_B | analog | sensor drive and pickup pins |
 | SEL_SNS, SEL_REF, SEL_TST | input | drive-side selects, any combination, none selected is the offset phase |
 | OSC | output | one rising edge per period |
