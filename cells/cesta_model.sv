@@ -1,8 +1,9 @@
 // cesta_top real-number model
 
 `timescale 1ps/1fs
-module cesta_model (input wire en, input wire sel_sns, input wire sel_ref, input wire sel_tst, output reg osc);
+module cesta_model (input wire en, input wire sel_sns, input wire sel_sns2, input wire sel_ref, input wire sel_tst, output reg osc);
   real c_sensor;
+  real c_sensor2;
   real i_ref;
   real period;
 
@@ -79,13 +80,14 @@ module cesta_model (input wire en, input wire sel_sns, input wire sel_ref, input
   endtask
 
   // Capacitance whose drive plate M3 draws to ground
-  function automatic real selected(input bit sensor, input bit reference, input bit test);
-    selected = (sensor ? c_sensor : 0.0) + (reference ? c_ref : 0.0) + (test ? c_test : 0.0);
+  function automatic real selected(input bit sensor, input bit sensor2, input bit reference, input bit test);
+    selected = (sensor ? c_sensor : 0.0) + (sensor2 ? c_sensor2 : 0.0) + (reference ? c_ref : 0.0) + (test ? c_test : 0.0);
   endfunction
 
-  // Bus load that moves from VRST to the summing node; an unselected sensor hangs on it through its drive pad
-  function automatic real floating(input bit sensor);
-    floating = c_pad + (sensor || c_sensor <= 0.0 ? 0.0 : c_sensor * c_pad / (c_sensor + c_pad));
+  // Bus load that moves from VRST to the summing node; an unselected sensor hangs on it through its own drive pad
+  function automatic real floating(input bit sensor, input bit sensor2);
+    floating = c_pad + (sensor || c_sensor <= 0.0 ? 0.0 : c_sensor * c_pad / (c_sensor + c_pad))
+                     + (sensor2 || c_sensor2 <= 0.0 ? 0.0 : c_sensor2 * c_pad / (c_sensor2 + c_pad));
   endfunction
 
   // Charge through C_INT that every half-period repeats: trip swing, C_OFF step and the lag change
@@ -111,9 +113,9 @@ module cesta_model (input wire en, input wire sel_sns, input wire sel_ref, input
   endfunction
 
   // Keep the period of the present selects up to date
-  always @(sel_sns or sel_ref or sel_tst or c_sensor or i_ref or loaded) begin
+  always @(sel_sns or sel_sns2 or sel_ref or sel_tst or c_sensor or c_sensor2 or i_ref or loaded) begin
     if (loaded && i_ref > 0.0)
-      period = transfer(selected(sel_sns, sel_ref, sel_tst), floating(sel_sns), i_ref) + reset(i_ref);
+      period = transfer(selected(sel_sns, sel_sns2, sel_ref, sel_tst), floating(sel_sns, sel_sns2), i_ref) + reset(i_ref);
     else
       period = 0.0;
   end
@@ -127,6 +129,10 @@ module cesta_model (input wire en, input wire sel_sns, input wire sel_ref, input
       c_sensor = picofarads * 1e-12;
     else
       c_sensor = 0.0;
+    if ($value$plusargs("c_sensor2_pf=%f", picofarads))
+      c_sensor2 = picofarads * 1e-12;
+    else
+      c_sensor2 = 0.0;
     if (!$value$plusargs("cesta_seed=%d", seed))
       seed = 1;
     if (!$value$plusargs("cesta_jitter=%d", jitter_on))
@@ -164,7 +170,7 @@ module cesta_model (input wire en, input wire sel_sns, input wire sel_ref, input
       waking = 1'b0;
       if (i_ref <= 0.0)
         continue;
-      transfer_time = transfer(selected(sel_sns, sel_ref, sel_tst), floating(sel_sns), i_ref);
+      transfer_time = transfer(selected(sel_sns, sel_sns2, sel_ref, sel_tst), floating(sel_sns, sel_sns2), i_ref);
       if (jitter_on != 0 && jitter_transfer > 0.0)
         transfer_time = transfer_time + jitter_transfer * $dist_normal(seed, 0, 1000000) * 1e-6;
       osc = 1'b1;

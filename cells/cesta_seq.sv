@@ -20,11 +20,13 @@ module cesta_seq #(
     input  logic       rst_n,
     input  logic       start,
     input  logic       test_mode,
+    input  logic       diff,
     input  logic [2:0] nsel,
     input  logic       osc,
     output logic       en,
     output logic       busy,
     output logic       sel_sns,
+    output logic       sel_sns2,
     output logic       sel_ref,
     output logic       sel_tst,
     output logic       sdo
@@ -39,11 +41,17 @@ module cesta_seq #(
     localparam logic [COUNT_BITS-1:0] FULL = {{(COUNT_BITS - 1){1'b1}}, 1'b0};
     localparam logic [1:0] MODE_NORMAL = 2'b00;
     localparam logic [1:0] MODE_TEST = 2'b01;
+    localparam logic [1:0] MODE_DIFF = 2'b10;
     localparam int EDGE_BITS = $clog2(PERIODS * 32 + SKIP + WARMUP + 1);
     localparam int GAP_BITS = $clog2(TIMEOUT + 1);
     localparam logic [EDGE_BITS-1:0] SKIP_EDGES = EDGE_BITS'(SKIP);
     localparam logic [EDGE_BITS-1:0] WARM_EDGES = EDGE_BITS'(SKIP + WARMUP);
     localparam logic [GAP_BITS-1:0] GAP_LIMIT = GAP_BITS'(TIMEOUT - 1);
+
+    // The difference goes out in offset binary with zero at the middle of the field, and it
+    // stops one code short of FULL, so that neither flag code can stand for a difference.
+    localparam logic [COUNT_BITS+1:0] DIFF_ZERO = (COUNT_BITS + 2)'(1) << (COUNT_BITS - 1);
+    localparam logic [COUNT_BITS+1:0] DIFF_HIGH = (COUNT_BITS + 2)'(FULL - 1'b1);
 
     // Reset synchroniser
     // rst_n clears every register at once, but its release reaches them through two flops, so
@@ -64,6 +72,7 @@ module cesta_seq #(
     logic [2:0] osc_sync;
     logic [1:0] start_sync;
     logic [1:0] mode_sync;
+    logic [1:0] diff_sync;
     logic [2:0] nsel_meta;
     logic [2:0] nsel_sync;
     logic       osc_edge;
@@ -75,12 +84,14 @@ module cesta_seq #(
             osc_sync   <= 3'b111;
             start_sync <= 2'b00;
             mode_sync  <= 2'b00;
+            diff_sync  <= 2'b00;
             nsel_meta  <= 3'd0;
             nsel_sync  <= 3'd0;
         end else begin
             osc_sync   <= en ? {osc_sync[1:0], osc} : 3'b111;
             start_sync <= {start_sync[0], start};
             mode_sync  <= {mode_sync[0], test_mode};
+            diff_sync  <= {diff_sync[0], diff};
             nsel_meta  <= nsel;
             nsel_sync  <= nsel_meta;
         end
@@ -99,6 +110,15 @@ module cesta_seq #(
     logic [EDGE_BITS-1:0]    last_edge;
     logic [GAP_BITS-1:0]     gap;
     logic [COUNT_BITS-1:0]   count;
+    logic [COUNT_BITS:0]     difference;
+    logic [1:0]              block;
+    logic                    differential;
+    logic                    next_block;
+    logic                    later_block;
+    logic                    half_block;
+    logic [COUNT_BITS+1:0]   shifted;
+    logic [COUNT_BITS-1:0]   difference_code;
+    logic [1:0]              next_mode;
     logic [3*COUNT_BITS-1:0] held;
     logic [2:0]              timeouts;
     logic                    timed_out;
@@ -111,6 +131,24 @@ module cesta_seq #(
     assign phase_done = en && (timed_out || (osc_edge && counting && edges == last_edge));
     assign result     = timed_out ? FLAG : count;
 
+    // Differential interval
+    // Phase 3 of a differential frame runs three blocks: C1 for N/2 periods, C2 for N, C1 for
+    // N/2, each after its own select change and skipped periods. count takes the sum over the
+    // three windows, difference counts up over C1 and down over C2.
+    assign differential = frame_mode == MODE_DIFF;
+    assign next_block   = differential && phase == 2'd3 && block != 2'd2 && !timed_out;
+    assign later_block  = differential && phase == 2'd3 && block != 2'd0;
+    assign half_block   = differential && phase == 2'd3 && block != 2'd1;
+
+    // Limit the difference to the field in offset binary
+    // Every counted period is shorter than TIMEOUT, so the difference stays within +-N x TIMEOUT
+    // and its COUNT_BITS + 1 bits never wrap.
+    assign shifted = {difference[COUNT_BITS], difference} + DIFF_ZERO;
+    assign difference_code = timed_out ? FLAG
+                           : shifted[COUNT_BITS+1] ? '0
+                           : shifted > DIFF_HIGH ? DIFF_HIGH[COUNT_BITS-1:0]
+                           : shifted[COUNT_BITS-1:0];
+
     // Frame control
     // A frame starts from idle when start is seen high, or on the edge that ends the fourth
     // count if start is still high then. test_mode and nsel are taken on that same edge. nsel
@@ -120,9 +158,13 @@ module cesta_seq #(
     logic                   last_phase_done;
     logic [STATUS_BITS-1:0] status;
 
+    // test_mode wins over diff, so a tester can run the test frame on a part strapped for a
+    // differential sensor.
     assign first_start     = !busy && start_sync[1];
-    assign last_phase_done = phase_done && phase == 2'd3;
-    assign status          = {frame_mode, frame_nsel, 7'd0, timeouts, timed_out};
+    assign last_phase_done = phase_done && phase == 2'd3 && !next_block;
+    assign next_mode       = mode_sync[1] ? MODE_TEST : diff_sync[1] ? MODE_DIFF : MODE_NORMAL;
+    assign status          = {frame_mode, frame_nsel, 7'd0,
+                              differential ? {timeouts[1:0], 1'b0} : timeouts, timed_out};
 
     always_ff @(posedge clk or negedge core_rst_n) begin
         if (!core_rst_n) begin
@@ -133,20 +175,33 @@ module cesta_seq #(
             edges      <= '0;
             gap        <= '0;
             count      <= '0;
+            difference <= '0;
+            block      <= 2'd0;
             held       <= '0;
             timeouts   <= 3'd0;
             frame_mode <= MODE_NORMAL;
             frame_nsel <= 3'd0;
             sel_sns    <= 1'b0;
+            sel_sns2   <= 1'b0;
             sel_ref    <= 1'b0;
             sel_tst    <= 1'b0;
         end else if (first_start) begin
             en         <= 1'b1;
             warm       <= 1'b1;
-            frame_mode <= mode_sync[1] ? MODE_TEST : MODE_NORMAL;
+            frame_mode <= next_mode;
             frame_nsel <= nsel_sync;
+        end else if (phase_done && next_block) begin
+            // Move from C1 to C2 or back, keeping both counts
+            block    <= block + 2'd1;
+            counting <= 1'b0;
+            edges    <= '0;
+            gap      <= '0;
+            sel_sns  <= block == 2'd1;
+            sel_sns2 <= block == 2'd0;
         end else if (phase_done) begin
-            phase    <= phase + 2'd1;
+            // A differential frame has no test phase
+            phase    <= (differential && phase == 2'd1) ? 2'd3 : phase + 2'd1;
+            block    <= 2'd0;
             warm     <= 1'b0;
             counting <= 1'b0;
             edges    <= '0;
@@ -157,15 +212,16 @@ module cesta_seq #(
             end
 
             // Select the next phase, none after the fourth
-            sel_ref <= (phase == 2'd0) || (phase == 2'd2 && frame_mode == MODE_TEST);
-            sel_tst <= (phase == 2'd1) || (phase == 2'd2 && frame_mode == MODE_TEST);
-            sel_sns <= (phase == 2'd2) && frame_mode != MODE_TEST;
+            sel_ref  <= (phase == 2'd0) || (phase == 2'd2 && frame_mode == MODE_TEST);
+            sel_tst  <= (phase == 2'd1 && !differential) || (phase == 2'd2 && frame_mode == MODE_TEST);
+            sel_sns  <= (phase == 2'd2 && frame_mode != MODE_TEST) || (phase == 2'd1 && differential);
+            sel_sns2 <= 1'b0;
 
             // Run the next frame at once while start is held, otherwise power down
             if (phase == 2'd3) begin
                 en <= start_sync[1];
                 if (start_sync[1]) begin
-                    frame_mode <= mode_sync[1] ? MODE_TEST : MODE_NORMAL;
+                    frame_mode <= next_mode;
                     frame_nsel <= nsel_sync;
                 end
             end
@@ -174,14 +230,25 @@ module cesta_seq #(
 
             if (counting && count != FULL)
                 count <= count + 1'b1;
+            if (counting && differential)
+                difference <= block == 2'd1 ? difference - 1'b1 : difference + 1'b1;
 
             // Open the window after the skipped periods, close it after N more
             if (osc_edge) begin
                 if (!counting) begin
+                    // A half block starts its edge count at N/2, so it ends on the same
+                    // compare as a whole phase. Later blocks add to the counts of the first.
                     if (edges == (warm ? WARM_EDGES : SKIP_EDGES)) begin
                         counting <= 1'b1;
-                        edges    <= '0;
-                        count    <= COUNT_BITS'(1);
+                        edges    <= half_block ? periods >> 1 : '0;
+                        if (!later_block)
+                            count <= COUNT_BITS'(1);
+                        else if (count != FULL)
+                            count <= count + 1'b1;
+                        if (!later_block)
+                            difference <= (COUNT_BITS + 1)'(1);
+                        else
+                            difference <= block == 2'd1 ? difference - 1'b1 : difference + 1'b1;
                     end else begin
                         edges <= edges + 1'b1;
                     end
@@ -206,7 +273,10 @@ module cesta_seq #(
             busy <= first_start || en || bits_left != 7'd0;
 
             if (last_phase_done) begin
-                frame     <= {status, held, result};
+                if (differential)
+                    frame <= {status, held[2*COUNT_BITS-1:0], difference_code, result};
+                else
+                    frame <= {status, held, result};
                 bits_left <= 7'(FRAME_BITS);
                 sdo       <= 1'b1;
             end else if (bits_left != 7'd0) begin

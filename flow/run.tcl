@@ -2,7 +2,7 @@
 
 namespace eval flow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable cores 4
+    variable cores [expr {[info exists ::env(FLOW_CORES)] ? $::env(FLOW_CORES) : 4}]
     variable start [clock seconds]
 }
 

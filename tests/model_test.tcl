@@ -190,7 +190,7 @@ check model_transfer_is_high_time {
 module high_tb;
   wire osc;
   real rise;
-  cesta_model dut (.en(1'b1), .sel_sns(1'b1), .sel_ref(1'b0), .sel_tst(1'b0), .osc(osc));
+  cesta_model dut (.en(1'b1), .sel_sns(1'b1), .sel_sns2(1'b0), .sel_ref(1'b0), .sel_tst(1'b0), .osc(osc));
   always @(posedge osc) rise = $realtime;
   always @(negedge osc) if (rise > 0) begin $display("high_s = %.12e", ($realtime - rise) * 1e-12); $finish; end
 endmodule}

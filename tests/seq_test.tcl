@@ -84,8 +84,8 @@ check failed_run_fails {
     set stopping [file join $work stopping_model.sv]
     set handle [open $stopping w]
     puts $handle "`timescale 1ps/1fs"
-    puts $handle "module cesta_model (input wire en, input wire sel_sns, input wire sel_ref, input wire sel_tst, output reg osc);"
-    puts $handle "  real c_sensor, i_ref, period;"
+    puts $handle "module cesta_model (input wire en, input wire sel_sns, input wire sel_sns2, input wire sel_ref, input wire sel_tst, output reg osc);"
+    puts $handle "  real c_sensor, c_sensor2, i_ref, period;"
     puts $handle "  initial \$fatal(1, \"no parameters\");"
     puts $handle "endmodule"
     close $handle

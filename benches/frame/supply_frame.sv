@@ -26,11 +26,13 @@ module supply_frame (
         .rst_n(rst_n),
         .start(1'b1),
         .test_mode(1'b0),
+        .diff(1'b0),
         .nsel(3'd0),
         .osc(osc[0]),
         .en(),
         .busy(),
         .sel_sns(sel_sns),
+        .sel_sns2(),
         .sel_ref(sel_ref),
         .sel_tst(sel_tst),
         .sdo(sdo)

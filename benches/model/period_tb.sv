@@ -10,7 +10,7 @@ module cesta_model_period_tb;
   integer edges;
   reg [2:0] code;
 
-  cesta_model dut (.en(1'b1), .sel_sns(sel_sns), .sel_ref(sel_ref), .sel_tst(sel_tst), .osc(osc));
+  cesta_model dut (.en(1'b1), .sel_sns(sel_sns), .sel_sns2(1'b0), .sel_ref(sel_ref), .sel_tst(sel_tst), .osc(osc));
 
   // take the selects as sensor, reference and test bits, the sensor alone by default
   initial begin

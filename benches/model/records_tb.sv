@@ -21,7 +21,7 @@ module cesta_model_records_tb;
   real picofarads;
   reg [8*8-1:0] mode;
 
-  cesta_model dut (.en(en), .sel_sns(sel_sns), .sel_ref(sel_ref), .sel_tst(sel_tst), .osc(osc));
+  cesta_model dut (.en(en), .sel_sns(sel_sns), .sel_sns2(1'b0), .sel_ref(sel_ref), .sel_tst(sel_tst), .osc(osc));
 
   // 100 MHz count clock and the two-flop synchroniser
   always #5000 clk = ~clk;

@@ -13,25 +13,37 @@ module seq_tb;
     localparam real CLOCK_PS = 10000.0;
     localparam real WAKE_PS = 5.0e6;
     localparam logic [COUNT_BITS-1:0] FLAG = {COUNT_BITS{1'b1}};
+    localparam int DIFF_ZERO = 1 << (COUNT_BITS - 1);
+    localparam int DIFF_HIGH = (1 << COUNT_BITS) - 3;
     localparam int LOG_SIZE = 256;
     localparam int MAX_PRINTS = 60;
 
-    // Phase codes as {sel_sns, sel_ref, sel_tst}
-    localparam logic [2:0] OFFSET = 3'b000;
-    localparam logic [2:0] REFERENCE = 3'b010;
-    localparam logic [2:0] TEST = 3'b001;
-    localparam logic [2:0] SENSOR = 3'b100;
-    localparam logic [2:0] REFERENCE_TEST = 3'b011;
+    // Phase codes as {sel_sns2, sel_sns, sel_ref, sel_tst}
+    localparam logic [3:0] OFFSET = 4'b0000;
+    localparam logic [3:0] REFERENCE = 4'b0010;
+    localparam logic [3:0] TEST = 4'b0001;
+    localparam logic [3:0] SENSOR = 4'b0100;
+    localparam logic [3:0] REFERENCE_TEST = 4'b0011;
+    localparam logic [3:0] SENSOR2 = 4'b1000;
+
+    // Frame modes
+    localparam logic [1:0] NORMAL = 2'b00;
+    localparam logic [1:0] TESTING = 2'b01;
+    localparam logic [1:0] DIFFERENTIAL = 2'b10;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic start = 1'b0;
     logic test_mode = 1'b0;
+    logic diff = 1'b0;
     logic [2:0] nsel = 3'd0;
     logic osc;
-    logic en, busy, sel_sns, sel_ref, sel_tst, sdo;
+    logic en, busy, sel_sns, sel_sns2, sel_ref, sel_tst, sdo;
+    logic [3:0] selects;
     logic model_en = 1'b0;
-    logic model_sns = 1'b0, model_ref = 1'b0, model_tst = 1'b0;
+    logic model_sns = 1'b0, model_sns2 = 1'b0, model_ref = 1'b0, model_tst = 1'b0;
+
+    assign selects = {sel_sns2, sel_sns, sel_ref, sel_tst};
 
     integer failures = 0;
     integer checks = 0;
@@ -41,11 +53,13 @@ module seq_tb;
     logic reset_seen = 1'b0;
 
     cesta_seq dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .test_mode(test_mode), .nsel(nsel), .osc(osc),
-        .en(en), .busy(busy), .sel_sns(sel_sns), .sel_ref(sel_ref), .sel_tst(sel_tst), .sdo(sdo)
+        .clk(clk), .rst_n(rst_n), .start(start), .test_mode(test_mode), .diff(diff), .nsel(nsel), .osc(osc),
+        .en(en), .busy(busy), .sel_sns(sel_sns), .sel_sns2(sel_sns2), .sel_ref(sel_ref), .sel_tst(sel_tst), .sdo(sdo)
     );
 
-    cesta_model model (.en(model_en), .sel_sns(model_sns), .sel_ref(model_ref), .sel_tst(model_tst), .osc(osc));
+    cesta_model model (
+        .en(model_en), .sel_sns(model_sns), .sel_sns2(model_sns2), .sel_ref(model_ref), .sel_tst(model_tst), .osc(osc)
+    );
 
     always #(CLOCK_PS / 2) clk = ~clk;
 
@@ -88,13 +102,14 @@ module seq_tb;
     real skew_ps = 0.0;
     real shortest = 1.0;
 
-    always @(sel_sns or sel_ref or sel_tst) begin
+    always @(selects) begin
         model_sns <= #(skew_ps) sel_sns;
+        model_sns2 <= #(skew_ps) sel_sns2;
         model_ref <= #(skew_ps) sel_ref;
         model_tst <= #(skew_ps) sel_tst;
     end
 
-    always @(model_sns or model_ref or model_tst) begin
+    always @(model_sns or model_sns2 or model_ref or model_tst) begin
         if (skew_on)
             skew_ps = 0.8e12 * shortest * ($unsigned($random(seed)) % 1000) / 1000.0;
         else
@@ -102,7 +117,7 @@ module seq_tb;
     end
 
     // Log the frames and phases that the sequencer drives
-    logic [2:0] log_code [0:LOG_SIZE-1];
+    logic [3:0] log_code [0:LOG_SIZE-1];
     real        log_period [0:LOG_SIZE-1];
     logic       log_stopped [0:LOG_SIZE-1];
     logic       log_restarted [0:LOG_SIZE-1];
@@ -112,6 +127,8 @@ module seq_tb;
     integer     log_periods [0:LOG_SIZE-1];
     real        log_open [0:LOG_SIZE-1];
     real        log_close [0:LOG_SIZE-1];
+    integer     log_open_cycle [0:LOG_SIZE-1];
+    integer     log_close_cycle [0:LOG_SIZE-1];
     real        log_start [0:LOG_SIZE-1];
     real        log_last [0:LOG_SIZE-1];
     real        log_end [0:LOG_SIZE-1];
@@ -120,7 +137,9 @@ module seq_tb;
     logic       osc_stopped = 1'b0;
 
     integer     frame_first [0:LOG_SIZE-1];
-    logic       frame_mode [0:LOG_SIZE-1];
+    logic [1:0] frame_mode [0:LOG_SIZE-1];
+    logic       frame_forced [0:LOG_SIZE-1];
+    integer     frame_forced_value [0:LOG_SIZE-1];
     integer     frame_nsel [0:LOG_SIZE-1];
     logic       frame_cold [0:LOG_SIZE-1];
     integer     started = 0;
@@ -137,19 +156,24 @@ module seq_tb;
     endtask
 
     task automatic open_phase(input real when, input integer skip);
-        integer slot;
+        integer slot, frame_slot;
         close_phase(when);
         slot = phases % LOG_SIZE;
-        log_code[slot] = {sel_sns, sel_ref, sel_tst};
+        frame_slot = (started - 1) % LOG_SIZE;
+        log_code[slot] = selects;
         log_period[slot] = 0.0;
         log_stopped[slot] = osc_stopped;
         log_restarted[slot] = 1'b0;
         log_frame[slot] = started - 1;
         log_edges[slot] = 0;
         log_skip[slot] = skip;
-        log_periods[slot] = PERIODS << frame_nsel[(started - 1) % LOG_SIZE];
+        log_periods[slot] = PERIODS << frame_nsel[frame_slot];
+        if (frame_mode[frame_slot] == DIFFERENTIAL && selects === SENSOR)
+            log_periods[slot] = log_periods[slot] / 2;
         log_open[slot] = -1.0;
         log_close[slot] = -1.0;
+        log_open_cycle[slot] = -1;
+        log_close_cycle[slot] = -1;
         log_start[slot] = when;
         log_last[slot] = -1.0;
         log_end[slot] = -1.0;
@@ -158,13 +182,15 @@ module seq_tb;
     endtask
 
     // Take the inputs that the sequencer samples as a frame starts
-    // The bench changes test_mode and nsel well away from frame starts, so their present
-    // values are the ones that the synchronisers pass on.
+    // The bench changes test_mode, diff and nsel well away from frame starts, so their present
+    // values are the ones that the synchronisers pass on. test_mode wins over diff.
     task automatic begin_frame(input real when, input logic cold);
         integer slot;
         slot = started % LOG_SIZE;
         frame_first[slot] = phases;
-        frame_mode[slot] = test_mode;
+        frame_mode[slot] = test_mode ? TESTING : diff ? DIFFERENTIAL : NORMAL;
+        frame_forced[slot] = 1'b0;
+        frame_forced_value[slot] = 0;
         frame_nsel[slot] = nsel;
         frame_cold[slot] = cold;
         started = started + 1;
@@ -172,31 +198,35 @@ module seq_tb;
     endtask
 
     // Follow en and the selects once they have settled in their time step
-    logic [3:0] outputs_seen = 4'b0000;
+    logic [4:0] outputs_seen = 5'b00000;
     real change_time;
 
-    always @(en or sel_sns or sel_ref or sel_tst) begin
+    always @(en or selects) begin
         change_time = $realtime;
         #1;
-        if (rst_n === 1'b1 && {en, sel_sns, sel_ref, sel_tst} !== outputs_seen) begin
-            if (en === 1'b1 && outputs_seen[3] !== 1'b1) begin
+        if (rst_n === 1'b1 && {en, selects} !== outputs_seen) begin
+            if (en === 1'b1 && outputs_seen[4] !== 1'b1) begin
                 en_rises = en_rises + 1;
                 en_rise_time = change_time;
-                check({sel_sns, sel_ref, sel_tst} === OFFSET, "selects low as en rises");
+                check(selects === OFFSET, "selects low as en rises");
                 begin_frame(change_time, 1'b1);
             end else if (en === 1'b1) begin
-                if ({sel_sns, sel_ref, sel_tst} === OFFSET)
+                if (selects === OFFSET)
                     begin_frame(change_time, 1'b0);
                 else
                     open_phase(change_time, SKIP);
             end else begin
                 en_falls = en_falls + 1;
-                check({sel_sns, sel_ref, sel_tst} === OFFSET, "selects low as en falls");
+                check(selects === OFFSET, "selects low as en falls");
                 close_phase(change_time);
             end
         end
-        outputs_seen = {en, sel_sns, sel_ref, sel_tst};
+        outputs_seen = {en, selects};
     end
+
+    // Count rising clk edges, so that each window edge can be placed on the cycle that samples it
+    integer clk_rises = 0;
+    always @(posedge clk) clk_rises = clk_rises + 1;
 
     // Time the model's edges that open and close the count window
     // The edge that ends the period in which the selects change is the first one of a phase.
@@ -208,10 +238,14 @@ module seq_tb;
             log_period[slot_now] = model.period;
             log_edges[slot_now] = log_edges[slot_now] + 1;
             log_last[slot_now] = $realtime;
-            if (log_edges[slot_now] == log_skip[slot_now] + 1)
+            if (log_edges[slot_now] == log_skip[slot_now] + 1) begin
                 log_open[slot_now] = $realtime;
-            if (log_edges[slot_now] == log_skip[slot_now] + 1 + log_periods[slot_now])
+                log_open_cycle[slot_now] = clk_rises;
+            end
+            if (log_edges[slot_now] == log_skip[slot_now] + 1 + log_periods[slot_now]) begin
                 log_close[slot_now] = $realtime;
+                log_close_cycle[slot_now] = clk_rises;
+            end
         end
         if (model.period > 0.0 && model.period < shortest)
             shortest = model.period;
@@ -254,8 +288,10 @@ module seq_tb;
                 check(1'b0, "busy high while en is high");
             if (busy === 1'b1 && busy_seen !== 1'b1 && !(en === 1'b1 && en_seen !== 1'b1))
                 check(1'b0, "busy rises only with en");
-            if (en !== 1'b1 && {sel_sns, sel_ref, sel_tst} !== OFFSET)
-                check(1'b0, $sformatf("selects %b while en is low", {sel_sns, sel_ref, sel_tst}));
+            if (en !== 1'b1 && selects !== OFFSET)
+                check(1'b0, $sformatf("selects %b while en is low", selects));
+            if (sel_sns === 1'b1 && sel_sns2 === 1'b1)
+                check(1'b0, "sel_sns and sel_sns2 high together");
             if (busy !== 1'b1 && sdo !== 1'b0)
                 check(1'b0, "sdo low while busy is low");
 
@@ -282,14 +318,71 @@ module seq_tb;
         en_seen = en;
     end
 
-    // Check a frame against its four phases
+    // Check one counted phase or block against the model's edges
+    // The count must equal the clk edges between the window's first and last OSC edge exactly,
+    // and lie within one count of the window's length in clk cycles.
+    task automatic check_count(input integer slot, input integer count, input integer periods, input string name,
+                               inout string line);
+        real expected, mean;
+        integer exact;
+        if (log_close[slot] > 0.0) begin
+            mean = (log_close[slot] - log_open[slot]) / periods;
+            expected = periods * mean / CLOCK_PS;
+            exact = log_close_cycle[slot] - log_open_cycle[slot];
+        end else begin
+            mean = 0.0;
+            expected = -10.0;
+            exact = -10;
+        end
+        check(count == exact && (count - expected) <= 1.0 && (expected - count) <= 1.0,
+              $sformatf("frame %0d %s reads %0d, expected %0d (%0.2f)", frames, name, count, exact, expected));
+        // Hold the model's own period to its edges, loosely enough for its jitter
+        check(mean > 0.995e12 * log_period[slot] && mean < 1.005e12 * log_period[slot],
+              $sformatf("frame %0d %s mean period %0.1f ps, model period %0.1f ps", frames, name, mean, 1e12 * log_period[slot]));
+        line = {line, $sformatf(" %s %0d (%0.2f)", name, count, expected)};
+
+        // Count the model's edges in the phase, the partial period included
+        if (!log_restarted[slot])
+            check(log_edges[slot] == log_skip[slot] + 1 + periods,
+                  $sformatf("frame %0d %s spans %0d OSC edges, expected %0d", frames, name, log_edges[slot], log_skip[slot] + 1 + periods));
+    endtask
+
+    // Check that a phase with OSC stopped ended on the timeout
+    task automatic check_quiet(input integer slot, input string name);
+        real quiet;
+        // Time the phase from its last OSC edge, or from its start if it had none
+        quiet = (log_end[slot] - (log_last[slot] >= 0.0 ? log_last[slot] : log_start[slot])) / CLOCK_PS;
+        check(quiet > TIMEOUT - 0.01 && quiet < TIMEOUT + 4.0,
+              $sformatf("frame %0d %s ended %0.2f clk cycles after its last OSC edge, expected %0d to %0d", frames, name, quiet, TIMEOUT, TIMEOUT + 4));
+    endtask
+
+    function automatic string code_name(input logic [3:0] code);
+        case (code)
+            OFFSET: code_name = "offset";
+            REFERENCE: code_name = "reference";
+            TEST: code_name = "test";
+            SENSOR: code_name = "sensor";
+            REFERENCE_TEST: code_name = "reference+test";
+            SENSOR2: code_name = "sensor2";
+            default: code_name = "unknown";
+        endcase
+    endfunction
+
+    // Differences that the differential frames at rest produced
+    logic seen_zero = 1'b0, seen_minus_one = 1'b0, seen_minus_two = 1'b0;
+    integer largest_difference = 0, smallest_difference = 0;
+
+    // Check a frame against its phases
     task automatic check_frame(input logic [FRAME_BITS-1:0] data);
-        integer frame_slot, index, slot, phase, periods;
+        integer frame_slot, index, slot, phase, periods, block, last_block, signed_sum, expected_code;
+        integer exact_sum, exact_difference;
         logic [15:0] status;
         logic [COUNT_BITS-1:0] count;
-        logic [2:0] expected_code;
+        logic [3:0] expected_select;
         logic [3:0] expected_timeouts;
-        real expected, mean, quiet;
+        logic [1:0] mode;
+        logic stopped;
+        real expected_sum, expected_difference;
         string name, line;
 
         frames = frames + 1;
@@ -298,73 +391,129 @@ module seq_tb;
         next_decoded = next_decoded + 1;
         index = frame_first[frame_slot];
         periods = PERIODS << frame_nsel[frame_slot];
+        mode = frame_mode[frame_slot];
         check(phases >= index + 4, $sformatf("frame %0d has four phases logged", frames));
 
         // Status word: mode, nsel, seven zeros, a timeout bit per phase
+        // A differential frame has no test phase, so its bit 1 stays low and bit 0 is the
+        // differential interval's, set when any of its three blocks was stopped.
         status = data[FRAME_BITS-1 -: 16];
-        for (phase = 0; phase < 4; phase = phase + 1)
-            expected_timeouts[3 - phase] = log_stopped[(index + phase) % LOG_SIZE];
-        check(status[15:14] === {1'b0, frame_mode[frame_slot]},
-              $sformatf("frame %0d mode %b, expected %b", frames, status[15:14], {1'b0, frame_mode[frame_slot]}));
+        last_block = index + 4;
+        stopped = 1'b0;
+        if (mode == DIFFERENTIAL) begin
+            for (block = index + 2; block <= index + 4 && !stopped; block = block + 1) begin
+                stopped = log_stopped[block % LOG_SIZE];
+                last_block = block;
+            end
+            expected_timeouts = {log_stopped[index % LOG_SIZE], log_stopped[(index + 1) % LOG_SIZE], 1'b0, stopped};
+        end else begin
+            for (phase = 0; phase < 4; phase = phase + 1)
+                expected_timeouts[3 - phase] = log_stopped[(index + phase) % LOG_SIZE];
+        end
+        check(status[15:14] === mode, $sformatf("frame %0d mode %b, expected %b", frames, status[15:14], mode));
         check(status[13:11] === 3'(frame_nsel[frame_slot]),
               $sformatf("frame %0d nsel %0d, expected %0d", frames, status[13:11], frame_nsel[frame_slot]));
         check(status[10:4] === 7'd0, $sformatf("frame %0d spare status bits %b", frames, status[10:4]));
         check(status[3:0] === expected_timeouts,
               $sformatf("frame %0d timeouts %b, expected %b", frames, status[3:0], expected_timeouts));
         line = $sformatf("frame %0d: N %0d", frames, periods);
-        if (frame_mode[frame_slot])
+        if (mode == TESTING)
             line = {line, " test"};
+        if (mode == DIFFERENTIAL)
+            line = {line, " differential"};
         if (frame_cold[frame_slot])
             line = {line, " from idle"};
 
-        for (phase = 0; phase < 4; phase = phase + 1) begin
+        // Offset and reference, then test and the fourth phase or the differential interval
+        for (phase = 0; phase < (mode == DIFFERENTIAL ? 2 : 4); phase = phase + 1) begin
             slot = (index + phase) % LOG_SIZE;
             count = data[4 * COUNT_BITS - 1 - COUNT_BITS * phase -: COUNT_BITS];
             case (phase)
-                0: expected_code = OFFSET;
-                1: expected_code = REFERENCE;
-                2: expected_code = TEST;
-                default: expected_code = frame_mode[frame_slot] ? REFERENCE_TEST : SENSOR;
+                0: expected_select = OFFSET;
+                1: expected_select = REFERENCE;
+                2: expected_select = TEST;
+                default: expected_select = mode == TESTING ? REFERENCE_TEST : SENSOR;
             endcase
-            case (log_code[slot])
-                OFFSET: name = "offset";
-                REFERENCE: name = "reference";
-                TEST: name = "test";
-                SENSOR: name = "sensor";
-                REFERENCE_TEST: name = "reference+test";
-                default: name = "unknown";
-            endcase
-            check(log_code[slot] === expected_code && log_frame[slot] == next_decoded - 1,
-                  $sformatf("frame %0d phase %0d selects %b, expected %b", frames, phase, log_code[slot], expected_code));
+            name = code_name(log_code[slot]);
+            check(log_code[slot] === expected_select && log_frame[slot] == next_decoded - 1,
+                  $sformatf("frame %0d phase %0d selects %b, expected %b", frames, phase, log_code[slot], expected_select));
 
             if (log_stopped[slot]) begin
                 check(count === FLAG, $sformatf("frame %0d %s with OSC stopped reads %0d, expected the flag", frames, name, count));
                 line = {line, $sformatf(" %s %0d (flag)", name, count)};
-
-                // Time the phase from its last OSC edge, or from its start if it had none
-                quiet = (log_end[slot] - (log_last[slot] >= 0.0 ? log_last[slot] : log_start[slot])) / CLOCK_PS;
-                check(quiet > TIMEOUT - 0.01 && quiet < TIMEOUT + 4.0,
-                      $sformatf("frame %0d %s ended %0.2f clk cycles after its last OSC edge, expected %0d to %0d", frames, name, quiet, TIMEOUT, TIMEOUT + 4));
+                check_quiet(slot, name);
             end else begin
-                // Take the period as the model ran it over the window
-                if (log_close[slot] > 0.0) begin
-                    mean = (log_close[slot] - log_open[slot]) / periods;
-                    expected = periods * mean / CLOCK_PS;
-                end else begin
-                    mean = 0.0;
-                    expected = -10.0;
-                end
-                check(count !== FLAG && (count - expected) <= 1.0 && (expected - count) <= 1.0,
-                      $sformatf("frame %0d %s reads %0d, expected %0.2f", frames, name, count, expected));
-                // Hold the model's own period to its edges, loosely enough for its jitter
-                check(mean > 0.995e12 * log_period[slot] && mean < 1.005e12 * log_period[slot],
-                      $sformatf("frame %0d %s mean period %0.1f ps, model period %0.1f ps", frames, name, mean, 1e12 * log_period[slot]));
-                line = {line, $sformatf(" %s %0d (%0.2f)", name, count, expected)};
+                check_count(slot, count, periods, name, line);
+            end
+        end
 
-                // Count the model's edges in the phase, the partial period included
-                if (!log_restarted[slot])
-                    check(log_edges[slot] == log_skip[slot] + 1 + periods,
-                          $sformatf("frame %0d %s spans %0d OSC edges, expected %0d", frames, name, log_edges[slot], log_skip[slot] + 1 + periods));
+        if (mode == DIFFERENTIAL) begin
+            // C1 for N/2 periods, C2 for N, C1 for N/2, each block after its own select change
+            exact_sum = 0;
+            exact_difference = 0;
+            expected_sum = 0.0;
+            expected_difference = 0.0;
+            for (block = 0; index + 2 + block <= last_block; block = block + 1) begin
+                slot = (index + 2 + block) % LOG_SIZE;
+                expected_select = block == 1 ? SENSOR2 : SENSOR;
+                check(log_code[slot] === expected_select && log_frame[slot] == next_decoded - 1,
+                      $sformatf("frame %0d block %0d selects %b, expected %b", frames, block, log_code[slot], expected_select));
+                if (log_stopped[slot]) begin
+                    check_quiet(slot, $sformatf("block %0d", block));
+                end else if (log_close[slot] > 0.0) begin
+                    exact_sum = exact_sum + log_close_cycle[slot] - log_open_cycle[slot];
+                    exact_difference = exact_difference + (block == 1 ? -1 : 1) * (log_close_cycle[slot] - log_open_cycle[slot]);
+                    expected_sum = expected_sum + (log_close[slot] - log_open[slot]) / CLOCK_PS;
+                    expected_difference = expected_difference + (block == 1 ? -1.0 : 1.0) * (log_close[slot] - log_open[slot]) / CLOCK_PS;
+                    check(log_periods[slot] == (block == 1 ? periods : periods / 2),
+                          $sformatf("frame %0d block %0d logged %0d periods", frames, block, log_periods[slot]));
+                    if (!log_restarted[slot])
+                        check(log_edges[slot] == log_skip[slot] + 1 + log_periods[slot],
+                              $sformatf("frame %0d block %0d spans %0d OSC edges, expected %0d", frames, block, log_edges[slot], log_skip[slot] + 1 + log_periods[slot]));
+                end else begin
+                    check(1'b0, $sformatf("frame %0d block %0d has no closed window", frames, block));
+                end
+            end
+            check(stopped || last_block == index + 4, $sformatf("frame %0d has three blocks logged", frames));
+
+            count = data[2 * COUNT_BITS - 1 -: COUNT_BITS];
+            if (stopped) begin
+                check(count === FLAG && data[COUNT_BITS-1:0] === FLAG,
+                      $sformatf("frame %0d with OSC stopped in the interval reads %0d and %0d, expected the flag", frames, count, data[COUNT_BITS-1:0]));
+                line = {line, $sformatf(" difference %0d sum %0d (flag)", count, data[COUNT_BITS-1:0])};
+            end else begin
+                // Offset binary, limited to 0 and to two codes below the flag
+                signed_sum = frame_forced[frame_slot] ? frame_forced_value[frame_slot] : exact_difference;
+                expected_code = signed_sum + DIFF_ZERO;
+                if (expected_code < 0)
+                    expected_code = 0;
+                if (expected_code > DIFF_HIGH)
+                    expected_code = DIFF_HIGH;
+                check(count == expected_code,
+                      $sformatf("frame %0d difference code %0d, expected %0d", frames, count, expected_code));
+                check(count !== FLAG && count !== FLAG - 1, $sformatf("frame %0d difference reads a flag code", frames));
+                if (!frame_forced[frame_slot])
+                    check((expected_difference - (integer'(count) - DIFF_ZERO)) < 3.0 && ((integer'(count) - DIFF_ZERO) - expected_difference) < 3.0,
+                          $sformatf("frame %0d difference %0d, window lengths give %0.2f", frames, integer'(count) - DIFF_ZERO, expected_difference));
+                count = data[COUNT_BITS-1:0];
+                check(count == exact_sum && (count - expected_sum) < 3.0 && (expected_sum - count) < 3.0,
+                      $sformatf("frame %0d sum reads %0d, expected %0d (%0.2f)", frames, count, exact_sum, expected_sum));
+                line = {line, $sformatf(" difference %0d (%0.2f) sum %0d (%0.2f)", integer'(data[2 * COUNT_BITS - 1 -: COUNT_BITS]) - DIFF_ZERO,
+                                        expected_difference, count, expected_sum)};
+                if (frame_forced[frame_slot]) begin
+                    line = {line, $sformatf(" forced %0d", frame_forced_value[frame_slot])};
+                end else begin
+                    if (exact_difference == 0)
+                        seen_zero = 1'b1;
+                    if (exact_difference == -1)
+                        seen_minus_one = 1'b1;
+                    if (exact_difference == -2)
+                        seen_minus_two = 1'b1;
+                    if (exact_difference > largest_difference)
+                        largest_difference = exact_difference;
+                    if (exact_difference < smallest_difference)
+                        smallest_difference = exact_difference;
+                end
             end
         end
         $display("%s", line);
@@ -372,10 +521,10 @@ module seq_tb;
 
     // Check every output for x or z after the first reset
     always @(negedge clk) begin
-        if (reset_seen && ^{en, busy, sel_sns, sel_ref, sel_tst, sdo} === 1'bx) begin
+        if (reset_seen && ^{en, busy, selects, sdo} === 1'bx) begin
             reset_unknowns = reset_unknowns + 1;
-            $display("FAIL at %0.3f us: unknown output en %b busy %b sel %b%b%b sdo %b",
-                     $realtime / 1e6, en, busy, sel_sns, sel_ref, sel_tst, sdo);
+            $display("FAIL at %0.3f us: unknown output en %b busy %b sel %b sdo %b",
+                     $realtime / 1e6, en, busy, selects, sdo);
         end
     end
 
@@ -394,11 +543,11 @@ module seq_tb;
         close_phase($realtime);
         next_decoded = started;
         #1;
-        if (^{en, busy, sel_sns, sel_ref, sel_tst, sdo} === 1'bx) begin
+        if (^{en, busy, selects, sdo} === 1'bx) begin
             reset_unknowns = reset_unknowns + 1;
             $display("FAIL at %0.3f us: unknown output in reset %s", $realtime / 1e6, when);
         end
-        check({en, busy, sel_sns, sel_ref, sel_tst, sdo} === 6'b000000, $sformatf("outputs low in reset %s", when));
+        check({en, busy, selects, sdo} === 7'b0000000, $sformatf("outputs low in reset %s", when));
     endtask
 
     // Release reset at an offset from a rising clk edge, then time en against it
@@ -442,14 +591,14 @@ module seq_tb;
         wait (frames >= target);
     endtask
 
-    function automatic logic [2:0] fourth_phase;
+    function automatic logic [3:0] fourth_phase;
         fourth_phase = test_mode ? REFERENCE_TEST : SENSOR;
     endfunction
 
-    task automatic wait_phase(input logic [2:0] code);
-        @(sel_sns or sel_ref or sel_tst);
-        while ({sel_sns, sel_ref, sel_tst} !== code)
-            @(sel_sns or sel_ref or sel_tst);
+    task automatic wait_phase(input logic [3:0] code);
+        @(selects);
+        while (selects !== code)
+            @(selects);
     endtask
 
     // Pulse start for some clk cycles, driven from the clk domain as a host would
@@ -485,10 +634,37 @@ module seq_tb;
               $sformatf("one start gave %0d frames and %0d en pulses", frames - frames_before, en_rises - rises_before));
     endtask
 
+    // Force the difference counter in the last block of the running differential frame
+    // The force holds through the frame load, so the code shows how the sequencer limits it.
+    // A force takes no automatic variable, so the value passes through a static one.
+    logic [COUNT_BITS:0] forced_difference;
+
+    task automatic force_difference(input integer value);
+        wait_phase(SENSOR2);
+        wait_phase(SENSOR);
+        frame_forced[(started - 1) % LOG_SIZE] = 1'b1;
+        frame_forced_value[(started - 1) % LOG_SIZE] = value;
+        forced_difference = (COUNT_BITS + 1)'(value);
+        force dut.difference = forced_difference;
+        wait (dut.phase == 2'd0);
+        #1;
+        release dut.difference;
+    endtask
+
+    // Run differential frames with C2 just above C1 and note the differences they give
+    task automatic frames_at_rest(input real step_pf, input integer steps);
+        integer step;
+        for (step = 0; step < steps; step = step + 1) begin
+            wait_phase(REFERENCE);
+            model.c_sensor2 = model.c_sensor + step * step_pf * 1e-12;
+            wait_frames(2);
+        end
+    endtask
+
     // Stop the bench if it overruns
     initial begin
-        #(20.0e9);
-        check(1'b0, "the bench within 20 ms");
+        #(40.0e9);
+        check(1'b0, "the bench within 40 ms");
         finish_bench();
     end
 
@@ -667,6 +843,74 @@ module seq_tb;
         restart_osc();
         wait_frames(3);
 
+        // Differential frames with C2 at C1 and up to 0.04 pF above it, which must give 0, -1 and -2
+        $display("seq_tb: differential frames at rest");
+        wait_phase(REFERENCE);
+        diff = 1'b1;
+        model.c_sensor2 = model.c_sensor;
+        wait_frames(1);
+        frames_at_rest(0.008, 6);
+        check(seen_zero && seen_minus_one && seen_minus_two,
+              $sformatf("differences at rest gave 0 %b, -1 %b, -2 %b", seen_zero, seen_minus_one, seen_minus_two));
+
+        // Force the difference to each limit and just past it
+        $display("seq_tb: differential limits");
+        force_difference(DIFF_HIGH - DIFF_ZERO);
+        force_difference(DIFF_HIGH - DIFF_ZERO + 1);
+        force_difference(DIFF_HIGH - DIFF_ZERO - 1);
+        force_difference(-DIFF_ZERO);
+        force_difference(-DIFF_ZERO - 1);
+        force_difference(-DIFF_ZERO + 1);
+        wait_frames(2);
+
+        // Stop OSC in the C2 block, which must flag both fields and end the interval at once
+        $display("seq_tb: OSC stopped in the differential interval");
+        wait_phase(SENSOR2);
+        #2_000_000;
+        stop_osc();
+        wait_phase(OFFSET);
+        restart_osc();
+        wait_frames(2);
+
+        // Stop OSC in the skipped periods of the last block
+        $display("seq_tb: OSC stopped in the last block");
+        wait_phase(SENSOR2);
+        wait_phase(SENSOR);
+        #1_000_000;
+        stop_osc();
+        wait_phase(OFFSET);
+        restart_osc();
+        wait_frames(2);
+
+        // Raise test_mode with diff high, which must run test frames
+        $display("seq_tb: test_mode and diff both high");
+        wait_phase(REFERENCE);
+        test_mode = 1'b1;
+        wait_frames(3);
+        wait_phase(REFERENCE);
+        test_mode = 1'b0;
+        wait_frames(2);
+
+        // Full scale both ways, 16 pF against 1 pF, at N = 1024
+        $display("seq_tb: differential full scale, N = 1024");
+        start = 1'b0;
+        wait (busy === 1'b0);
+        #(20 * CLOCK_PS);
+        nsel = 3'd5;
+        model.c_sensor2 = 1e-12;
+        single_frame(1);
+        check(largest_difference > 30000, $sformatf("largest difference %0d at full scale", largest_difference));
+        model.c_sensor2 = model.c_sensor;
+        model.c_sensor = 1e-12;
+        single_frame(1);
+        check(smallest_difference < -30000, $sformatf("smallest difference %0d at full scale", smallest_difference));
+        model.c_sensor = model.c_sensor2;
+        model.c_sensor2 = 0.0;
+        diff = 1'b0;
+        nsel = 3'd0;
+        start = 1'b1;
+        wait_frames(2);
+
         // Count every N once, from idle
         start = 1'b0;
         wait (busy === 1'b0);
@@ -680,7 +924,7 @@ module seq_tb;
         nsel = 3'd0;
         test_mode = 1'b0;
 
-        check(frames >= 40, $sformatf("%0d frames decoded, expected 40 or more", frames));
+        check(frames >= 70, $sformatf("%0d frames decoded, expected 70 or more", frames));
         finish_bench();
     end
 
