@@ -8,7 +8,7 @@ JOBS ?= 8
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all convert sim test unit layout picture plots signoff pending clean rules rules-test leads crossings sweep pickup model-sweep model-counts model-noise model-power
+.PHONY: all convert sim test unit layout picture plots signoff pending clean rules rules-test leads crossings sweep pickup model-sweep model-counts model-noise model-power model-diff
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_PARAMS := $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/model.params)
 MODEL_INPUTS := cells/cesta_model.sv benches/model/run.tcl benches/model/measure.tcl benches/model/period_tb.sv $(wildcard cells/*.spice benches/model/*.sp benches/include/*.sp)
@@ -36,6 +36,7 @@ unit:
 	set -o pipefail; tclsh tests/power_test.tcl | tee build/power_test.log
 	set -o pipefail; tclsh tests/flow_test.tcl | tee build/flow_test.log
 	set -o pipefail; tclsh tests/sweep_test.tcl | tee build/sweep_test.log
+	set -o pipefail; tclsh tests/diff_test.tcl | tee build/diff_test.log
 
 # Draw cesta_core and write its GDS in a fresh Magic run
 # Magic writes the rppd without EXTBlock (111/0), which the kit's LVS needs, so extblock.py adds it.
@@ -77,8 +78,8 @@ test: unit rules-test
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	echo "rules and sign-off exit status $$status"; \
-	cat build/unit.log build/seq_test.log build/model_test.log build/power_test.log build/flow_test.log build/sweep_test.log build/rules_test.log | awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
-	    END { if (n != 7) { print "test counts missing"; exit 1 } print p " passed, " f " failed" }' || status=1; \
+	cat build/unit.log build/seq_test.log build/model_test.log build/power_test.log build/flow_test.log build/sweep_test.log build/diff_test.log build/rules_test.log | awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
+	    END { if (n != 8) { print "test counts missing"; exit 1 } print p " passed, " f " failed" }' || status=1; \
 	exit $$status
 
 # Test the latch-up and wide-metal spacing checker on generated layouts
@@ -179,6 +180,13 @@ build/model/noise.txt: $(NOISE_PARAMS) cells/cesta_model.sv benches/model/record
 	tclsh benches/model/records.tcl noise doc/model_records.md build/model $(NOISE_PARAMS) $(NOISE_FRAMES)
 
 model-noise: build/model/noise.txt
+
+# Read D over differential frames of cesta_seq around the model, for each N and over a fine C0 sweep
+DIFF_PARAMS ?= build/model/tt/model.params
+DIFF_FRAMES ?= 200
+DIFF_SWEEP_FRAMES ?= 40
+model-diff: $(DIFF_PARAMS) cells/cesta_model.sv cells/cesta_seq.sv benches/model/diff_tb.sv benches/model/records.tcl
+	tclsh benches/model/records.tcl diff doc/model_records.md build/model $(DIFF_PARAMS) $(DIFF_FRAMES) $(DIFF_SWEEP_FRAMES)
 
 # Work out the frame energy and the average power against frame rate from the noise record
 # A figure not given on the command line is marked as a placeholder in the record.

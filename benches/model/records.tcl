@@ -239,6 +239,199 @@ proc records::noise {vvp params lengths sensors frames} {
     return [list $rows $results]
 }
 
+# Split a 96-bit frame, given as 24 hex digits, into its status fields and four counts
+proc records::decode_frame {hex} {
+    if {![regexp {^[0-9a-fA-F]{24}$} $hex]} {
+        error "frame '$hex' is not 24 hex digits"
+    }
+    # Each 20-bit count is five hex digits after the 16-bit status word
+    set status [scan [string range $hex 0 3] %x]
+    set fields {}
+    foreach start {4 9 14 19} {
+        lappend fields [scan [string range $hex $start [expr {$start + 4}]] %x]
+    }
+    lassign $fields first second third fourth
+    return [dict create mode [expr {$status >> 14}] nsel [expr {($status >> 11) & 7}] \
+        spare [expr {($status >> 4) & 0x7F}] timeouts [expr {$status & 15}] \
+        first $first second $second third $third fourth $fourth]
+}
+
+# Normalized difference D of a differential frame, as a host forms it
+# D = N (T1 - T2) / (N (T1 + T2) - 2 N T_OFF), with the difference in offset binary about 2^19.
+proc records::host_d {fields} {
+    if {[dict get $fields mode] != 2} {
+        error "frame mode [dict get $fields mode] is not differential"
+    }
+    if {[dict get $fields timeouts] != 0} {
+        error "frame has timeout bits [format %04b [dict get $fields timeouts]]"
+    }
+    foreach name {first second third fourth} {
+        if {[dict get $fields $name] >= 0xFFFFE} {
+            error "frame carries a flag code in its $name count"
+        }
+    }
+    set denominator [expr {[dict get $fields fourth] - 2 * [dict get $fields first]}]
+    if {$denominator <= 0} {
+        error "sum count [dict get $fields fourth] is not above twice the offset count [dict get $fields first]"
+    }
+    return [expr {double([dict get $fields third] - 524288) / $denominator}]
+}
+
+# Largest magnitude of a list, with its position
+proc records::worst {values} {
+    if {[llength $values] == 0} {
+        error "no values to pick the worst from"
+    }
+    set index 0
+    set found 0
+    foreach value $values {
+        if {abs($value) > abs([lindex $values $found])} {
+            set found $index
+        }
+        incr index
+    }
+    return [list [lindex $values $found] $found]
+}
+
+# D statistics of the frames of one case
+# Returns the number of frames, the mean D, its rms deviation, the D of the model's periods
+# without jitter and the mean error against it.
+proc records::diff_case {rows} {
+    set values {}
+    set expected {}
+    foreach row $rows {
+        foreach name {bits t1_s t2_s t_off_s} {
+            if {![dict exists $row $name]} {
+                error "differential frame without $name: $row"
+            }
+        }
+        lappend values [host_d [decode_frame [dict get $row bits]]]
+        set t1 [dict get $row t1_s]
+        set t2 [dict get $row t2_s]
+        set expected [expr {($t1 - $t2) / ($t1 + $t2 - 2.0 * [dict get $row t_off_s])}]
+    }
+    lassign [statistics $values] mean deviation
+    return [list [llength $values] $mean $deviation $expected [expr {$mean - $expected}]]
+}
+
+# Run the differential testbench for each case, two simulations at a time, and return their output lines
+# Each case is a list of nsel, C0 and dC in pF and the number of frames.
+proc records::diff_runs {vvp params cases} {
+    set lines {}
+    set running {}
+    set queue $cases
+    while {[llength $queue] > 0 || [llength $running] > 0} {
+        while {[llength $queue] > 0 && [llength $running] < 2} {
+            set queue [lassign $queue case]
+            lassign $case select c0 dc frames
+            progress "differential run at N = [expr {32 << $select}], C0 $c0 pF, dC $dc pF, $frames frames"
+            lappend running [open [list | vvp -n $vvp +cesta_params=$params +nsel=$select +c0_pf=$c0 +dc_pf=$dc \
+                +frames=$frames +cesta_seed=1 +frame_seed=1 2>@1] r]
+        }
+        set running [lassign $running channel]
+        set text [read $channel]
+        if {[catch {close $channel} message]} {
+            set reason [lsearch -inline -glob [split $text \n] "*FATAL*"]
+            error "differential run failed: [expr {$reason eq "" ? $message : $reason}]"
+        }
+        lappend lines {*}[split $text \n]
+    }
+    return $lines
+}
+
+# Group differential frames by nsel, C0 and dC
+proc records::diff_groups {lines} {
+    set groups [dict create]
+    foreach row [parse $lines diff] {
+        dict lappend groups [format "%d %.4f %.4f" [dict get $row nsel] [dict get $row c0_pf] [dict get $row dc_pf]] $row
+    }
+    return $groups
+}
+
+# Take one case's frames, failing when some are missing
+proc records::diff_take {groups select c0 dc frames} {
+    set key [format "%d %.4f %.4f" $select $c0 $dc]
+    if {![dict exists $groups $key]} {
+        error "no differential frames at nsel $select, C0 $c0 pF, dC $dc pF"
+    }
+    set result [diff_case [dict get $groups $key]]
+    if {[lindex $result 0] != $frames} {
+        error "[lindex $result 0] of $frames differential frames at nsel $select, C0 $c0 pF, dC $dc pF"
+    }
+    return $result
+}
+
+# Run the differential record: records.tcl diff DOCUMENT FOLDER PARAMS FRAMES SWEEP_FRAMES
+proc records::diff_main {document folder params frames sweep_frames} {
+    global root here
+    foreach count [list $frames $sweep_frames] {
+        if {![string is integer -strict $count] || $count < 2} {
+            error "frame counts must be whole numbers of 2 or more, not $count"
+        }
+    }
+    modelbench::read_params $params
+    set source [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain -- cells benches/model] ne ""} {
+        append source " with uncommitted changes"
+    }
+    set vvp [file join $folder diff.vvp]
+    exec iverilog -g2012 -s cesta_model_diff_tb -o $vvp [file join $root cells cesta_seq.sv] \
+        [file join $root cells cesta_model.sv] [file join $here diff_tb.sv]
+
+    # Noise at C0 = 4 pF for every N, at rest and at dC of 2 pF
+    set noise_cases {}
+    foreach select {5 4 3 2 1 0} {
+        foreach dc {0 2} {
+            lappend noise_cases [list $select 4 $dc $frames]
+        }
+    }
+
+    # C0 over one whole clock cycle of the period at N = 128, 0.004 pF a step
+    set sweep_values {}
+    for {set step 0} {$step <= 100} {incr step} {
+        lappend sweep_values [format %.4f [expr {4.0 + 0.004 * $step}]]
+    }
+    set sweep_cases [lmap c0 $sweep_values {list 2 $c0 0 $sweep_frames}]
+    set groups [diff_groups [diff_runs $vvp $params [concat $noise_cases $sweep_cases]]]
+
+    set noise_rows {}
+    set results {}
+    foreach select {0 1 2 3 4 5} {
+        foreach dc {0 2} {
+            lassign [diff_take $groups $select 4 $dc $frames] count mean deviation expected error
+            lappend noise_rows [format "| %d | %.1f | %d | %.6f | %.6f | %.6f | %+.6f |" \
+                [expr {32 << $select}] $dc $count $expected $mean $deviation $error]
+            lappend results [format "diff_noise periods = %d dc_pf = %.1f frames = %d expected = %.7f mean = %.7f rms = %.7f error = %.7f" \
+                [expr {32 << $select}] $dc $count $expected $mean $deviation $error]
+        }
+    }
+    set errors {}
+    set deviations {}
+    foreach c0 $sweep_values {
+        lassign [diff_take $groups 2 $c0 0 $sweep_frames] count mean deviation expected error
+        lappend errors $error
+        lappend deviations $deviation
+        lappend results [format "diff_sweep c0_pf = %s frames = %d mean = %.7f rms = %.7f error = %.7f" $c0 $count $mean $deviation $error]
+    }
+    lassign [worst $errors] worst_error at_error
+    lassign [worst $deviations] worst_rms at_rms
+    set handle [open [file join $folder diff.txt] w]
+    puts $handle "# make model-diff at commit $source with $params"
+    puts $handle [join $results \n]
+    close $handle
+
+    set origin [first_comment $params]
+    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    set lines [list "From `make model-diff` at commit $source, $date, with the parameter file $params ($origin). These figures come from the model. Each case runs single differential frames of cesta_seq around the model, each from idle, with en reaching the model after a random part of a clock cycle (+frame_seed=1), so that OSC starts at a random phase of the 100 MHz clock. The model adds its jitter estimate (+cesta_seed=1). C1 is C0 + dC and C2 is C0 - dC. D is formed from each frame's fields as a host forms it, (difference - 524288) / (sum - 2 offset), and it is compared with the D of the model's periods without jitter, (T1 - T2) / (T1 + T2 - 2 T_OFF). The noise is the rms deviation over $frames frames." \
+        "" "| N | dC (pF) | Frames | D of the model's periods | Mean D | D noise (rms) | Mean error |" "|---|---|---|---|---|---|---|"]
+    lappend lines {*}$noise_rows
+    lappend lines "" [format "C0 was then swept from 4.000 to 4.400 pF in 0.004 pF steps at dC = 0 and N = 128, $sweep_frames frames a step. The period moves by about one clock cycle over the sweep, so some steps land near a whole number of clock cycles. The worst mean error was %+.6f at C0 = %s pF, and the largest D noise %.6f at C0 = %s pF." \
+        $worst_error [lindex $sweep_values $at_error] $worst_rms [lindex $sweep_values $at_rms]]
+    lassign [write_section $document "Differential reading" [join $lines \n]] order sections
+    write_document $document [header $document $source] $order $sections
+    progress "wrote $document and [file join $folder diff.txt]"
+}
+
 # Replace one section of the records document, keeping the others
 proc records::write_section {path title text} {
     set sections [dict create]
@@ -369,9 +562,22 @@ proc records::first_comment {path} {
     return $found
 }
 
-# Run as the make targets' script: records.tcl sweep|counts DOCUMENT FOLDER CORNER... or noise DOCUMENT FOLDER PARAMS FRAMES
+# Run as the make targets' script: records.tcl sweep|counts DOCUMENT FOLDER CORNER..., noise DOCUMENT FOLDER PARAMS FRAMES
+# or diff DOCUMENT FOLDER PARAMS FRAMES SWEEP_FRAMES
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     lassign $argv kind document folder
+    if {$kind eq "diff"} {
+        if {[llength $argv] != 6} {
+            puts stderr "usage: tclsh records.tcl diff DOCUMENT FOLDER PARAMS FRAMES SWEEP_FRAMES"
+            exit 2
+        }
+        file mkdir $folder
+        if {[catch {records::diff_main $document $folder {*}[lrange $argv 3 end]} message]} {
+            puts stderr "records: $message"
+            exit 1
+        }
+        exit 0
+    }
     if {$kind eq "noise"} {
         if {[llength $argv] != 5} {
             puts stderr "usage: tclsh records.tcl noise DOCUMENT FOLDER PARAMS FRAMES"
