@@ -22,9 +22,10 @@ the charge is the same however it is spread in time as long as X reaches ground 
 | Port or variable | Direction | Function |
 |---|---|---|
 | en | input | high converts; while it is low OSC stays low from the next reset |
-| sel_sns, sel_ref, sel_tst | input | selects, taken at the start of each transfer as S3 closes |
+| sel_sns, sel_sns2, sel_ref, sel_tst | input | selects, taken at the start of each transfer as S3 closes |
 | osc | output | high in transfer, one rising edge per period |
 | c_sensor | real, read and set | sensor in farads, default from +c_sensor_pf=N, else 0 |
+| c_sensor2 | real, read and set | second sensor (C2, on its own drive pin) in farads, default from +c_sensor2_pf=N, else 0 |
 | i_ref | real, read and set | source current in amperes, the sink keeps its measured ratio; 0 stops OSC at its next edge |
 | period | real, read | period in seconds for the present selects and sensor |
 
@@ -124,6 +125,32 @@ The noise falls with N as the jitter averages, and it is largest at 16 pF, where
 and offset counts weigh most. Count quantization and the jitter estimate of the model bench's
 .noise run both contribute, the jitter more at every N, so the noise falls about as the square
 root of N.
+
+## Differential mode
+
+A differential sensor is modelled as two sensors on the same pickup bus. c_sensor is C1, whose
+drive plate sel_sns selects, and c_sensor2 is C2, whose drive plate sel_sns2 selects. A selected
+sensor adds to the selected capacitance. A sensor that is not selected hangs on the bus in series
+with its own drive pad (c_pad), as an unselected sensor always has, so while C1 is read C2 adds to
+C_bus, and both do in the offset and reference phases. With c_sensor2 at 0 the model runs exactly
+as before.
+
+`make model-diff` runs the differential record. Its testbench (benches/model/diff_tb.sv) runs
+cesta_seq with diff high around the model, one frame from idle at a time. en reaches the model
+after a random part of a clock cycle (+frame_seed=1), so OSC starts at a random phase of the
+clock, and the model adds its jitter (+cesta_seed=1). D is formed from each received frame as a
+host forms it (the sequencer's Forming D section) and compared with the D of the model's own
+periods without jitter. The record gives the rms noise of D at C0 = 4 pF for each N from 32 to
+1024, at dC = 0 and 2 pF, and the worst mean error over a C0 sweep from 4.0 to 4.4 pF in 0.004 pF
+steps at N = 128. Over that sweep the period moves by about one clock cycle, so some steps land
+near a whole number of clock cycles. The record is written to the section Differential reading
+of doc/model_records.md and to build/model/diff.txt.
+
+| Variable | Default | Meaning |
+|---|---|---|
+| DIFF_PARAMS | build/model/tt/model.params | parameter file |
+| DIFF_FRAMES | 200 | frames for each N and dC |
+| DIFF_SWEEP_FRAMES | 40 | frames at each step of the C0 sweep |
 
 ## Energy and average power
 

@@ -3,7 +3,8 @@
 The sequencer cesta_seq powers the converter up, steps it through four phases, counts the
 100 MHz clock over N OSC periods in each phase, powers it down and shifts a status word and the
 four counts out on one pin. It is synthesised on the kit's standard cells. From the counts you
-form the three-signal ratio M = (N_sensor - N_offset) / (N_reference - N_offset).
+form the three-signal ratio M = (N_sensor - N_offset) / (N_reference - N_offset). With diff high
+it reads a differential sensor instead (Differential frame, below).
 
 ## Ports
 
@@ -13,11 +14,13 @@ form the three-signal ratio M = (N_sensor - N_offset) / (N_reference - N_offset)
 | rst_n | input | reset, active low, asserted asynchronously and released through a two-flop synchroniser |
 | start | input | high runs a frame, held high runs frames back to back, through a two-flop synchroniser |
 | test_mode | input | selects the test frame, through a two-flop synchroniser |
+| diff | input | selects the differential frame unless test_mode is high, through a two-flop synchroniser |
 | nsel[2:0] | input | N = 32 x 2^nsel periods a phase, through a two-flop synchroniser |
 | osc | input | converter output, asynchronous to clk, through a two-flop synchroniser |
 | en | output | to the converter's EN, high while a frame is counted |
 | busy | output | high from the frame's start to its last bit on sdo |
 | sel_sns, sel_ref, sel_tst | output | mux selects to the converter, low while en is low |
+| sel_sns2 | output | select of C2's drive plate in the differential frame, low otherwise |
 | sdo | output | serial frame, low when idle |
 
 Every input is asynchronous to clk. A start pulse from logic on clk needs to be high for one
@@ -28,7 +31,7 @@ synchroniser is sure to see it.
 
 While start is low and no frame is being sent, the sequencer is idle with en, busy, the
 selects and sdo low. When start is seen high, en and busy rise together on the third rising clk
-edge after start rises. test_mode and nsel are taken on that same edge, so a later change
+edge after start rises. test_mode, diff and nsel are taken on that same edge, so a later change
 cannot alter the frame under way. The four phases are then counted. On the clk edge that ends
 the fourth count, en falls, the selects go low and sdo sends the start bit. busy falls on the
 edge after the last bit.
@@ -103,19 +106,19 @@ falling edge. Every field is sent MSB first.
 | 2 to 17 | status word | 16 |
 | 18 to 37 | offset count | 20 |
 | 38 to 57 | reference count | 20 |
-| 58 to 77 | test count | 20 |
-| 78 to 97 | sensor count, or reference plus test in a test frame | 20 |
+| 58 to 77 | test count, or the difference code in a differential frame | 20 |
+| 78 to 97 | sensor count, reference plus test in a test frame, or the sum in a differential frame | 20 |
 | 98 and later | 0, busy low unless the next frame is being counted | |
 
 | status bits | field |
 |---|---|
-| 15:14 | mode: 00 normal, 01 test, 10 and 11 reserved |
+| 15:14 | mode: 00 normal, 01 test, 10 differential, 11 reserved |
 | 13:11 | nsel of the frame |
 | 10:4 | 0 |
 | 3 | offset phase timed out |
 | 2 | reference phase timed out |
-| 1 | test phase timed out |
-| 0 | fourth phase timed out |
+| 1 | test phase timed out, 0 in a differential frame |
+| 0 | fourth phase or differential interval timed out |
 
 ## Flag
 
@@ -130,6 +133,66 @@ should discard a frame that has a timeout bit set.
 |---|---|
 | 0 to 1,048,574 | clk cycles over the count window |
 | 1,048,575 | no OSC edge for 1024 cycles in this phase |
+
+## Differential frame
+
+A differential sensor has two capacitors that share one electrode, C1 = C0 + dC and C2 = C0 - dC.
+The common electrode is on the pickup bus, C1's drive plate on SNS_A (sel_sns) and C2's on SNS_C
+(sel_sns2). With diff high and test_mode low, the frame counts the offset and reference phases as
+usual and then, in place of the test and sensor phases, one differential interval of three
+blocks:
+
+| block | select | periods counted | difference counter | sum counter |
+|---|---|---|---|---|
+| 1 | sel_sns (C1) | N/2 | up | up |
+| 2 | sel_sns2 (C2) | N | down | up |
+| 3 | sel_sns (C1) | N/2 | up | up |
+
+Each block begins with its own select change and discards the period in which the select changes
+and the next two, exactly as a phase does, so a differential interval spans 2N + 9 OSC edges. The
+difference counter then holds N (T1 - T2) / 10 ns and the sum counter N (T1 + T2) / 10 ns, each
+within one count per block. The capacitors are switched in blocks and not period by period,
+because every reversal of the count adds one OSC edge's clock phase twice, and every period
+after a select change still carries some memory of the last selection, which the discarded
+periods remove.
+
+If test_mode and diff are both high, the test frame is run, so a tester can check a part whose
+diff input is tied high without changing it.
+
+### Offset binary
+
+The difference is sent in offset binary with zero at the middle of the 20-bit field:
+
+    code = N (T1 - T2) / 10 ns + 524,288
+
+The offset is 2^19, the middle of the field, for the same reason that the plan's 16-bit fields
+used 2^15. The code is then the two's complement difference with its MSB inverted, and it spans
+-524,288 to +524,285 counts, about twice the largest difference of a live converter at N = 1024
+(256,000 counts, a full-scale period against none). The code is limited to 0 at the bottom and
+to 1,048,573 at the top, so it never reads as 1,048,574 (a saturated count) or 1,048,575 (the
+flag). A sensor at rest reads close to 524,288 (0x80000), far from either flag code.
+
+| code | meaning |
+|---|---|
+| 0 | difference of -524,288 counts or less |
+| 1 to 1,048,572 | difference plus 524,288 |
+| 1,048,573 | difference of +524,285 counts or more |
+| 1,048,575 | OSC stopped in the differential interval |
+
+A stopped OSC in any block ends the interval at once. The difference and sum fields then both
+read 1,048,575 and status bit 0 is set.
+
+### Forming D
+
+You form the normalized difference from the offset, difference and sum counts of the same frame:
+
+    D = (code - 524,288) / (sum - 2 offset)
+
+This is N (T1 - T2) / (N (T1 + T2) - 2 N T_OFF), in which the period offset of the converter
+cancels, so D reads (C1 - C2) / (C1 + C2) as far as each period grows in proportion to its
+capacitor. The reference count is not needed for D. It is sent so that you can also read C0
+against the reference. You should discard a frame whose status has any timeout bit set or whose
+mode is not 10.
 
 ## Reset
 
@@ -172,7 +235,18 @@ releases rst_n at -3000, -300, -100, -1, 0, 1, 100, 300 and 3000 ps from a risin
 checking that the internal reset is released on a clk edge, that en rises on the fifth edge and
 that the first frame is correct. It stops OSC (i_ref = 0) in the reference phase, in the test
 phase and for a whole frame, where each flagged phase must end 1024 to 1028 clk cycles after
-its last OSC edge. It then counts one frame from idle at every nsel from 0 to 5. It prints the
+its last OSC edge.
+
+The bench then runs differential frames with C2 on the model's second sensor. Every count, each
+block and the difference and sum included, must equal the clk edges between the first and last
+OSC edge of its windows, as the bench places them on its own clock. At N = 32 it raises C2 from
+C1 (16 pF) to 0.04 pF above it in six steps, which must give differences of 0, -1 and -2. It
+forces the difference counter in the last block to each limit and one count past it
+(+524,284, +524,285, +524,286, -524,287, -524,288 and -524,289), stops OSC in the C2 block and
+in the last block, and raises test_mode with diff high. Then it runs C1 of 16 pF against C2 of
+1 pF and the other way round at N = 1024 from idle, which must give differences beyond +30,000
+and -30,000. sel_sns and sel_sns2 must never be high together. Last, it counts one frame from
+idle at every nsel from 0 to 5. It prints the
 number of failed checks (failures) and the number of unknown outputs seen after the first
 reset (reset_unknowns). Both must be 0.
 
