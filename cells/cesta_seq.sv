@@ -134,7 +134,8 @@ module cesta_seq #(
     // Differential interval
     // Phase 3 of a differential frame runs three blocks: C1 for N/2 periods, C2 for N, C1 for
     // N/2, each after its own select change and skipped periods. count takes the sum over the
-    // three windows, difference counts up over C1 and down over C2.
+    // three windows, difference counts up over C1 and down over C2. phase_done also marks the
+    // end of the first two blocks, where next_block holds the phase and moves to the next block.
     assign differential = frame_mode == MODE_DIFF;
     assign next_block   = differential && phase == 2'd3 && block != 2'd2 && !timed_out;
     assign later_block  = differential && phase == 2'd3 && block != 2'd0;
@@ -151,9 +152,9 @@ module cesta_seq #(
 
     // Frame control
     // A frame starts from idle when start is seen high, or on the edge that ends the fourth
-    // count if start is still high then. test_mode and nsel are taken on that same edge. nsel
-    // is synchronised bit by bit, so a change within two cycles of that edge can mix old and
-    // new bits for one frame, and the status word reports the value used.
+    // count if start is still high then. test_mode, diff and nsel are taken on that same edge.
+    // nsel is synchronised bit by bit, so a change within two cycles of that edge can mix old
+    // and new bits for one frame, and the status word reports the value used.
     logic                   first_start;
     logic                   last_phase_done;
     logic [STATUS_BITS-1:0] status;
