@@ -391,8 +391,10 @@ proc records::diff_main {document folder params frames sweep_frames} {
     for {set step 0} {$step <= 100} {incr step} {
         lappend sweep_values [format %.4f [expr {4.0 + 0.004 * $step}]]
     }
+    # Group the two sets apart, because the sweep's first step is also a noise case
     set sweep_cases [lmap c0 $sweep_values {list 2 $c0 0 $sweep_frames}]
-    set groups [diff_groups [diff_runs $vvp $params [concat $noise_cases $sweep_cases]]]
+    set groups [diff_groups [diff_runs $vvp $params $noise_cases]]
+    set sweep_groups [diff_groups [diff_runs $vvp $params $sweep_cases]]
 
     set noise_rows {}
     set results {}
@@ -408,7 +410,7 @@ proc records::diff_main {document folder params frames sweep_frames} {
     set errors {}
     set deviations {}
     foreach c0 $sweep_values {
-        lassign [diff_take $groups 2 $c0 0 $sweep_frames] count mean deviation expected error
+        lassign [diff_take $sweep_groups 2 $c0 0 $sweep_frames] count mean deviation expected error
         lappend errors $error
         lappend deviations $deviation
         lappend results [format "diff_sweep c0_pf = %s frames = %d mean = %.7f rms = %.7f error = %.7f" $c0 $count $mean $deviation $error]
