@@ -230,3 +230,24 @@ Average power in uW, from the model with the figures above.
 | 1024 | switched | 0.77 | 1.45 | 3.49 | 6.89 | 13.7 | 34.1 | 68.1 | 136 | | | | |
 | 1024 | on | 24.7 | 25.4 | 27.2 | 30.4 | 36.7 | 55.7 | 87.3 | 150 | | | | |
 
+## Differential reading
+
+From `make model-diff` at commit e395161, 2026-12-25, with the parameter file benches/model/typical.params (benches/model/run.tcl, signoff sim signoff/cesta_cap.toml model --corner tt, commit 22847f8). These figures come from the model. Each case runs single differential frames of cesta_seq around the model, each from idle, with en reaching the model after a random part of a clock cycle (+frame_seed=1), so that OSC starts at a random phase of the 100 MHz clock. The model adds its jitter estimate (+cesta_seed=1). C1 is C0 + dC and C2 is C0 - dC. D is formed from each frame's fields as a host forms it, (difference - 524288) / (sum - 2 offset), and it is compared with the D of the model's periods without jitter, (T1 - T2) / (T1 + T2 - 2 T_OFF). The noise is the rms deviation over 100 frames.
+
+| N | dC (pF) | Frames | D of the model's periods | Mean D | D noise (rms) | Mean error |
+|---|---|---|---|---|---|---|
+| 32 | 0.0 | 100 | 0.000000 | -0.000061 | 0.001693 | -0.000061 |
+| 32 | 2.0 | 100 | 0.500103 | 0.500198 | 0.001994 | +0.000095 |
+| 64 | 0.0 | 100 | 0.000000 | 0.000037 | 0.000962 | +0.000037 |
+| 64 | 2.0 | 100 | 0.500103 | 0.500118 | 0.001292 | +0.000015 |
+| 128 | 0.0 | 100 | 0.000000 | 0.000011 | 0.000623 | +0.000011 |
+| 128 | 2.0 | 100 | 0.500103 | 0.500106 | 0.000786 | +0.000003 |
+| 256 | 0.0 | 100 | 0.000000 | -0.000011 | 0.000381 | -0.000011 |
+| 256 | 2.0 | 100 | 0.500103 | 0.500192 | 0.000536 | +0.000089 |
+| 512 | 0.0 | 100 | 0.000000 | 0.000007 | 0.000283 | +0.000007 |
+| 512 | 2.0 | 100 | 0.500103 | 0.500118 | 0.000330 | +0.000015 |
+| 1024 | 0.0 | 100 | 0.000000 | -0.000001 | 0.000191 | -0.000001 |
+| 1024 | 2.0 | 100 | 0.500103 | 0.500117 | 0.000213 | +0.000014 |
+
+C0 was then swept from 4.000 to 4.400 pF in 0.004 pF steps at dC = 0 and N = 128, 20 frames a step. The period moves by about one clock cycle over the sweep, so some steps land near a whole number of clock cycles. The worst mean error was -0.000224 at C0 = 4.0200 pF, and the largest D noise 0.000815 at C0 = 4.1880 pF.
+
