@@ -35,15 +35,17 @@ real-number model of cesta_top for system simulation.
 | rst_n | input | reset, active low, asserted asynchronously and released through a two-flop synchroniser |
 | start | input | a pulse runs one frame, held high runs frames back to back |
 | test_mode | input | selects the test frame |
+| diff | input | selects the differential frame (the converter's second sensor pin is not built yet) |
 | nsel[2:0] | input | N = 32 x 2^nsel periods a phase |
 | osc | input | from OSC, asynchronous, through a two-flop synchroniser |
 | en | output | to EN, high while a frame is counted |
 | busy | output | high from the frame's start to its last bit on sdo |
 | sel_sns, sel_ref, sel_tst | output | to SEL_SNS, SEL_REF, SEL_TST, low while en is low |
+| sel_sns2 | output | the second sensor's select in a differential frame |
 | sdo | output | serial frame, low when idle |
 
-start, test_mode and nsel pass two-flop synchronisers, and test_mode and nsel are taken when a
-frame starts.
+start, test_mode, diff and nsel pass two-flop synchronisers, and test_mode, diff and nsel are
+taken when a frame starts.
 
 ## Operation
 
@@ -333,9 +335,9 @@ stayed within 0.3% of the true value at every corner (doc/model_records.md).
 ## Sequencer implementation
 
 cesta_seq runs through the kit's stock OpenROAD flow (flow/, the bench flow) with slow and fast
-corners and a 5% derate. With start, en, busy, nsel and the status word it placed and routed
-1080 cells with no route or antenna violation, with setup slack of 1.632 and 1.854 ns and hold
-slack of 0.331 and 0.111 ns at the slow and fast corners (`signoff sim` of flow at commit
-df39991). The asynchronous inputs (osc, start, test_mode, nsel and rst_n into its synchroniser)
+corners and a 5% derate. With start, en, busy, nsel, the status word and the differential frame
+it placed and routed 1578 cells with no route or antenna violation, with setup slack of 1.605
+and 1.844 ns and hold slack of 0.352 and 0.119 ns at the slow and fast corners (`signoff sim` of
+flow at commit bdd4b53). The asynchronous inputs (osc, start, test_mode, diff, nsel and rst_n into its synchroniser)
 are bounded at 2 ns and are not held to a hold check. rst_n is released through two flops, so
 you can release it at any time.
