@@ -29,9 +29,8 @@ shell iverilog -g2012 -s single_frame -o single_frame.vvp $ROOT/cells/cesta_seq.
 save v(osc) v(en) v(busy) v(done) i(vdd) i(vmrb)
 set xtrtol=7
 stop when v(done) > 0.6
-* Start from zero with uic, as the converter benches do. The step limit is 2 ns, because the
-* counts resolve 10 ns; with 0.5 ns they differed by one count and the run took a third longer.
-tran 0.1n 30u 0 2n uic
+* Start from zero with uic, as the converter benches do, with the same 0.5 ns step limit.
+tran 0.1n 30u 0 0.5n uic
 meas tran reference_current avg i(vmrb) from=0.2u to=0.8u
 let reference_pf = abs(reference_current) / 1e6 * 1e12
 echo "reference_pf = $&reference_pf" > caps.txt

@@ -44,7 +44,7 @@ proc run_supply_case {wave supply caps} {
         file copy $supply [file join $folder supply.txt]
     }
     set ::env(SIGNOFF_DIR) $folder
-    return [report_figures supply $folder]
+    return [report_figures fullscale $folder]
 }
 
 set work [file join $root build tests post]

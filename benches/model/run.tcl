@@ -252,7 +252,8 @@ progress "parameters in $params"
 # Run the whole converter at 8 pF with the sensor selected from the start
 progress [format "whole circuit at 8 pF to %.1f us" [expr {1e6 * $tstop}]]
 write_deck period "whole converter at 8 pF" [dict create c_sensor $sensor tstop $tstop] \
-    [list [file join $root cells cesta_top.spice] [file join $root benches include harness.sp]]
+    [list [file join $root cells cesta_top.spice] [file join $root benches include harness.sp] \
+        [file join $root benches include enabled.sp]]
 simulate period
 if {[catch {
     set table [wave::read_table [file join $folder period.txt]]

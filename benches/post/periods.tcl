@@ -202,7 +202,7 @@ proc periods::report {bench folder vdd} {
     set values [wave::read_values [file join $folder caps.txt]]
     set selects $periods::selects
     set labels $periods::labels
-    if {$bench eq "supply"} {
+    if {$bench eq "fullscale"} {
         set table [join_supply $table [file join $folder supply.txt]]
         lappend selects step
         set labels $periods::supply_labels
@@ -243,24 +243,9 @@ proc periods::report {bench folder vdd} {
             puts [format "excursion_v = %.5f" [wave::max_distance $times [wave::column $table vint] [wave::column $table vcm] [lindex $edges 0] $end]]
             set current [wave::average $times [wave::column $table isupply] [lindex $edges 0] $end]
             puts [format "power_mw = %.5f" [expr {1000.0 * $vdd * $current}]]
-        }
-        lambda {
-            puts [format "lambda_pct = %.5f" [lambda_pct $phases]]
-            set reading [expr {$reference * [ratio $phases sensor]}]
-            puts [format "error_8p_pct = %.4f" [expr {100.0 * ($reading / [dict get $values sensor_nominal_pf] - 1.0)}]]
-        }
-        ratio {
-            set reading [expr {$reference * [ratio $phases sensor]}]
-            puts [format "error_2p_pct = %.4f" [expr {100.0 * ($reading / [dict get $values sensor_nominal_pf] - 1.0)}]]
-        }
-        testmode {
-            puts [format "m_test = %.6f" [ratio $phases test]]
-            if {[dict exists $values test_pf]} {
-                puts [format "m_test_expected = %.6f" [expr {[dict get $values test_pf] / $reference}]]
-            }
-        }
-        supply {
-            set steady [expr {$reference * [ratio $phases sensor]}]
+
+            # Work out the reading's change with the raised supply
+            set steady $reading
             set stepped [expr {$reference * [ratio $phases stepped]}]
             set step_pct [expr {100.0 * ([phase_supply $table $phases stepped] / [phase_supply $table $phases sensor] - 1.0)}]
             if {abs($step_pct) < 0.1} {
@@ -268,7 +253,6 @@ proc periods::report {bench folder vdd} {
             }
             set sensitivity [expr {100.0 * ($stepped / $steady - 1.0) / $step_pct}]
             puts [format "sensor_pf = %.5f" $steady]
-            puts [format "error_pct = %.4f" [expr {100.0 * ($steady / [dict get $values sensor_nominal_pf] - 1.0)}]]
             puts [format "stepped_pf = %.5f" $stepped]
             puts [format "supply_step_pct = %.4f" $step_pct]
             puts [format "sensitivity = %.4f" $sensitivity]
@@ -287,6 +271,21 @@ proc periods::report {bench folder vdd} {
                 set first [expr {[lindex $edges 1] - [lindex $edges 0]}]
                 set last [expr {[lindex $edges end] - [lindex $edges end-1]}]
                 puts [format "drift_ns_%s = %.4f" $label [expr {1e9 * ($last - $first)}]]
+            }
+        }
+        lambda {
+            puts [format "lambda_pct = %.5f" [lambda_pct $phases]]
+            set reading [expr {$reference * [ratio $phases sensor]}]
+            puts [format "error_8p_pct = %.4f" [expr {100.0 * ($reading / [dict get $values sensor_nominal_pf] - 1.0)}]]
+        }
+        ratio {
+            set reading [expr {$reference * [ratio $phases sensor]}]
+            puts [format "error_2p_pct = %.4f" [expr {100.0 * ($reading / [dict get $values sensor_nominal_pf] - 1.0)}]]
+        }
+        testmode {
+            puts [format "m_test = %.6f" [ratio $phases test]]
+            if {[dict exists $values test_pf]} {
+                puts [format "m_test_expected = %.6f" [expr {[dict get $values test_pf] / $reference}]]
             }
         }
         startup {

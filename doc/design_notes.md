@@ -70,7 +70,10 @@ schematic unless an entry says otherwise.
   tt, ss_cold and ff_hot, so for 0.1% of reading VDD must hold within 0.15, 0.26 and 0.11% (1.8,
   2.8 and 1.5 mV) over a frame (supply at commit c0d10e0, schematic with the extracted core). At
   tt S3's closed and open times grew by only 0.35 and 0.33%, against the 1% that V_CM and Q_OFF
-  alone would give, so the switched source and sink currents rise with VDD too.
+  alone would give, so the switched source and sink currents rise with VDD too. The step phase
+  later moved into fullscale, as a fourth phase with the 16 pF sensor, because the separate
+  supply deck repeated convert's offset and reference phases and cost about 450 core-seconds a
+  corner in CI.
 - Not taken: a V_CM that does not follow VDD, tried on a copy of cesta_bias. A third PMOS master
   (eight 8/4 um fingers on its own 20 uA NMOS leg, wide so that 0.26 V across an output is
   enough at ss_cold) sources 15 uA into the main ladder's 8/12 tap and 7.5 uA into VCMC. The units
