@@ -318,10 +318,11 @@ cells as they stood. These cases came out of it.
        (doc/design_notes.md): it lowered the worst sensitivity only to 0.33 %/% with a sign that
        changes across corners, and cost 23 uW and op-amp headroom. The datasheet states the
        sensitivity and the supply stability a host needs for 0.1% of reading.
-     - supply at every corner, row supply_sensitivity (within 1 %/%): 0.683, 0.386 and
-       0.872 %/% at tt, ss_cold and ff_hot, so VDD must hold within 1.5 mV over a frame at
-       ff_hot (signoff sim at 4978dd4). The review's +1.43% at tt was not reproduced by this
-       bench, which reads +0.68%.
+     - A fourth fullscale phase with VDD 1% higher at every corner, row supply_sensitivity
+       (within 1 %/%): 0.625, 0.349 and 0.794 %/% at 16 pF at tt, ss_cold and ff_hot, so VDD
+       must hold within 1.7 mV over a frame at ff_hot (.ci/run of ac1f685). A 12 pF run of the
+       same step read 0.683, 0.386 and 0.872 %/% (signoff sim at 4978dd4). The review's +1.43%
+       at 12 pF and tt was not reproduced.
 
 Found while building
 --------------------

@@ -55,46 +55,54 @@ cesta_seq's ports and serial frame are in doc/sequencer.md.
 
 ## Results
 
-Every figure below is from one `.ci/run` in a clean clone of commit ac32fdc on 2026-12-25, with
+Every figure below is from one `.ci/run` in a clean clone of commit ac1f685 on 2026-12-25, with
 every row at tt, ss_cold and ff_hot and test_m_mismatch over four fixed-seed samples a corner.
 The converter benches simulate the drawn and extracted cesta_core with the other blocks on their
 schematics (transistors with junction areas and estimated wire loads). Their phases are timed by
 cesta_seq through d_cosim, and every figure averages four settled periods. Both configurations
-ended SIGNOFF PASS: cesta_cap with 23 of 23 rows met and its three planted faults caught,
+ended SIGNOFF PASS: cesta_cap with 30 of 30 rows met and its four planted faults caught,
 cesta_core with DRC, LVS, its row and its layout fault.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | View |
 |---|---|---|---|---|---|---|
 | 12 pF sensor reading (function_tt, function) | 11.76 to 12.24 | 11.994 | 11.993 | 11.987 | pF | extracted core |
-| start-up to the end of the fourth period | at most 5 | 2.126 | 2.200 | 1.834 | us | extracted core |
-| integrator output from its reference, 16 pF | at most 0.35 | 0.254 | 0.222 | 0.302 | V | extracted core |
-| full-scale period, 16 pF | at most 2.5 (stretch 1.5) | 0.722 | 0.775 | 0.689 | us | extracted core |
+| start-up to the end of the fourth period | at most 5 | 2.206 | 2.628 | 1.940 | us | extracted core |
+| integrator output from its reference, 16 pF | at most 0.35 | 0.254 | 0.221 | 0.302 | V | extracted core |
+| full-scale period, 16 pF | at most 2.5 (stretch 1.5) | 0.721 | 0.775 | 0.690 | us | extracted core |
 | analog power at the full-scale rate | at most 0.36 | 0.315 | | | mW | extracted core |
-| nonlinearity lambda | -0.5 to 0.5 (stretch 0.15) | 0.047 | 0.037 | 0.044 | % | extracted core |
-| ratio error at 2 pF | -1 to 1 | -0.046 | -0.148 | 0.031 | % | extracted core |
-| ratio error at 8 pF | -1 to 1 | -0.027 | -0.055 | -0.029 | % | extracted core |
-| ratio error at 16 pF | -1 to 1 | -0.109 | -0.092 | -0.207 | % | extracted core |
-| test-mode ratio M | 0.49 to 0.51 | 0.50004 | 0.50002 | 0.50075 | | extracted core |
-| the same over four mismatch samples | 0.49 to 0.51 | 0.50001 to 0.50027 | 0.50003 to 0.50022 | 0.50036 to 0.50107 | | extracted core |
-| integrator phase margin, worst load | at least 55 | 66.4 | 69.0 | 63.4 | deg | schematic op-amp |
-| control-loop phase margin, worst selection | at least 45 | 61.2 | 60.7 | 59.8 | deg | extracted core |
-| the same, extracted core alone (cesta_core) | at least 45 | 60.7 | 59.0 | 59.3 | deg | extracted core |
+| nonlinearity lambda | -0.5 to 0.5 (stretch 0.15) | 0.047 | 0.032 | 0.043 | % | extracted core |
+| ratio error at 2 pF | -1 to 1 | -0.048 | -0.146 | 0.003 | % | extracted core |
+| ratio error at 8 pF | -1 to 1 | -0.027 | -0.060 | -0.032 | % | extracted core |
+| ratio error at 16 pF | -1 to 1 | -0.111 | -0.088 | -0.208 | % | extracted core |
+| test-mode ratio M | 0.49 to 0.51 | 0.50008 | 0.50003 | 0.50072 | | extracted core |
+| the same over four mismatch samples | 0.49 to 0.51 | 0.49991 to 0.49997 | 0.49991 to 0.49997 | 0.50040 to 0.50084 | | extracted core |
+| integrator phase margin, worst load | at least 55 | 66.3 | 69.0 | 63.4 | deg | schematic op-amp |
+| control-loop phase margin, worst selection | at least 45 | 60.8 | 60.1 | 59.3 | deg | extracted core |
+| the same, extracted core alone (cesta_core) | at least 45 | 60.2 | 58.4 | 58.8 | deg | extracted core |
 | VRST buffer phase margin, worst selection (pm_vrst) | at least 45 | 64.8 | 68.6 | 62.9 | deg | schematic |
-| model period against the transistors, 8 pF | -2 to 2 | -0.131 | -0.060 | -0.311 | % | model |
+| VDD current with EN low (idle_current_tt, idle_current) | at most 0.1 at tt, 2 | 0.075 | 0.041 | 1.243 | uA | extracted core |
+| wake-up, EN rising to the end of the fourth period | at most 5 | 2.672 | 2.916 | 2.783 | us | extracted core |
+| OSC pulses under 20 ns over both EN edges | 0 | 0 | 0 | 0 | | extracted core |
+| VDD current after a sequencer frame from power-down, and its timeout bits | at most 0.1, and 0 | 0.071 and 0 | | | uA | extracted core, cesta_seq through d_cosim |
+| reading change for a 1% VDD step within a frame, 16 pF | -1 to 1 | 0.625 | 0.349 | 0.794 | %/% | extracted core |
+| model period against the transistors, 8 pF | -2 to 2 | -0.131 | -0.062 | -0.311 | % | model |
 | sequencer bench failures, unknown outputs after reset | 0 | 0 and 0 | | | | Icarus |
-| routed sequencer setup slack, slow and fast, 5% derate | at least 0 | 1.671 and 1.867 | | | ns | routed sequencer |
-| routed sequencer hold slack, slow and fast, 5% derate | at least 0 | 0.368 and 0.124 | | | ns | routed sequencer |
+| routed sequencer setup slack, slow and fast, 5% derate | at least 0 | 1.605 and 1.844 | | | ns | routed sequencer |
+| routed sequencer hold slack, slow and fast, 5% derate | at least 0 | 0.352 and 0.119 | | | ns | routed sequencer |
 | routed sequencer route and antenna violations | 0 | 0 | | | | routed sequencer |
 
-pm_vrst is the project's own row. The stability rows are the worst of every selection that a
-frame or the lambda measurement uses, with 100 ohm and 500 ohm leads. Each lead should stay at
-500 ohm or less, which keeps ratio_16p within 1% and the control loop at 59.8 degrees or more at
-every corner (doc/leads.md). `make sweep` read sensors of 1 to 14 pF, a 5.6 pF lambda pair and
-an open sensor at every corner without a simulator stop, within 0.2% of reading, and shorted pins
-stopped OSC in the sensor phase (doc/sweep.md, commit 6cd7faf, the same circuit).
-signoff/pending lists what is open: the hold at V_CTL with a 1 pF sensor, which the plan asks for
-and which is not reached (doc/pickup.md), and the parts not built yet (power-down, single-shot frames, the differential mode, the supply-step bench and the layout
-of the blocks outside cesta_core).
+pm_vrst and the power-down, single-frame and supply rows are the project's own. The stability
+rows are the worst of every selection that a frame or the lambda measurement uses, with 100 ohm
+and 500 ohm leads. Each lead should stay at 500 ohm or less, which keeps ratio_16p within 1% and
+the control loop at 59.8 degrees or more at every corner (doc/leads.md). From the model, a
+reading at N = 128 has 8.3 fF rms of noise at 16 pF (9.1 effective bits), a frame costs 88 nJ
+with the host's reference, and ten frames a second average 0.97 uW (doc/datasheet.md). `make
+sweep` read sensors of 1 to 14 pF, a 5.6 pF lambda pair and an open sensor at every corner
+without a simulator stop, within 0.21% of reading, and shorted pins stopped OSC in the sensor
+phase (doc/sweep.md, commit 8a8512d, the same circuit). signoff/pending lists what is open: the
+hold at V_CTL with a 1 pF sensor, which the plan asks for and which is not reached
+(doc/pickup.md), the converter's part of the differential mode, the layout of the blocks outside
+cesta_core, and the CI time.
 
 ## Using it
 

@@ -192,25 +192,26 @@ tt (0.075 uA, 2.67 us).
 ## Supply sensitivity
 
 The three-signal ratio cancels VDD only while it holds still over a frame, because V_CM and
-the C_OFF step follow VDD. The supply bench reads a 12 pF sensor with VDD stepped up by 1%
-between the reference and the sensor phase. The figures are from `signoff sim` of supply at
-each corner at commit 4978dd4 (schematic with the drawn core extracted). The sensitivity is the change of the
-reading in percent for a 1% change of VDD, and the stability is the largest change of VDD over
-one frame that keeps the reading within 0.1%.
+the C_OFF step follow VDD. The fullscale bench reads the 16 pF sensor a second time in a fourth
+phase with VDD stepped up by 1%, raised over 80 ns inside the skipped periods after the
+sensor phase. The figures are from the `.ci/run` of commit ac1f685 named under Specification.
+The sensitivity is the change of the reading in percent for a 1% change of VDD, and the
+stability is the largest change of VDD over one frame that keeps the reading within 0.1%.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| reading with VDD steady | 11.994 | 11.993 | 11.987 | pF |
-| reading with VDD 1% higher in the sensor phase | 12.075 | 12.039 | 12.091 | pF |
-| sensitivity | 0.683 | 0.386 | 0.872 | % of reading per % of VDD |
-| supply stability for 0.1% of reading | 0.146 (1.76 mV) | 0.259 (2.80 mV) | 0.115 (1.51 mV) | % of VDD |
+| reading with VDD steady | 15.982 | 15.986 | 15.967 | pF |
+| reading with VDD 1% higher in the fourth phase | 16.082 | 16.042 | 16.093 | pF |
+| sensitivity | 0.625 | 0.349 | 0.794 | % of reading per % of VDD |
+| supply stability for 0.1% of reading | 0.160 (1.92 mV) | 0.287 (3.10 mV) | 0.126 (1.66 mV) | % of VDD |
 
-You should therefore keep VDD within about 1.5 mV over a frame. A step that lands between
-frames does not matter, because each frame forms its own ratio.
+A 12 pF sensor read 0.683, 0.386 and 0.872 %/% with the same step (`signoff sim` of an earlier
+supply deck at commit 4978dd4). You should therefore keep VDD within about 1.5 mV over a frame.
+A step that lands between frames does not matter, because each frame forms its own ratio.
 
 ## Specification
 
-Every figure below is from one `.ci/run` in a clean clone of commit ac32fdc on 2026-12-25
+Every figure below is from one `.ci/run` in a clean clone of commit ac1f685 on 2026-12-25
 (signoff/cesta_cap.toml and signoff/cesta_core.toml). The corners are tt (1.2 V, 27 C), ss_cold
 (ss, 1.08 V, -20 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). Every
 transistor figure averages the crossing times of four settled periods after two skipped ones.
@@ -221,37 +222,39 @@ and flow.
 | Row | Limit | tt | ss_cold | ff_hot | Unit | View | Status |
 |---|---|---|---|---|---|---|---|
 | 12 pF sensor reading | 11.76 to 12.24 | 11.994 | 11.993 | 11.987 | pF | extracted core | met |
-| start-up to the end of the fourth period | at most 5 | 2.126 | 2.200 | 1.834 | us | extracted core | met |
-| integrator output from its reference, 16 pF | at most 0.35 | 0.254 | 0.222 | 0.302 | V | extracted core | met |
-| full-scale period, 16 pF | at most 2.5 (stretch 1.5) | 0.722 | 0.775 | 0.689 | us | extracted core | met, stretch met |
+| start-up to the end of the fourth period | at most 5 | 2.206 | 2.628 | 1.940 | us | extracted core | met |
+| integrator output from its reference, 16 pF | at most 0.35 | 0.254 | 0.221 | 0.302 | V | extracted core | met |
+| full-scale period, 16 pF | at most 2.5 (stretch 1.5) | 0.721 | 0.775 | 0.690 | us | extracted core | met, stretch met |
 | analog power at the full-scale rate | at most 0.36 | 0.315 | | | mW | extracted core | met (tt only) |
-| nonlinearity lambda | -0.5 to 0.5 (stretch 0.15) | 0.047 | 0.037 | 0.044 | % | extracted core | met, stretch met |
-| ratio error at 2 pF | -1 to 1 | -0.046 | -0.148 | 0.031 | % | extracted core | met |
-| ratio error at 8 pF | -1 to 1 | -0.027 | -0.055 | -0.029 | % | extracted core | met |
-| ratio error at 16 pF | -1 to 1 | -0.109 | -0.092 | -0.207 | % | extracted core | met |
-| test-mode ratio M | 0.49 to 0.51 | 0.50004 | 0.50002 | 0.50075 | | extracted core, selects from cesta_seq | met |
-| the same, four fixed-seed mismatch samples a corner | 0.49 to 0.51 | 0.50001 to 0.50027 | 0.50003 to 0.50022 | 0.50036 to 0.50107 | | extracted core, selects from cesta_seq | met |
-| integrator phase margin, worst load | at least 55 | 66.4 | 69.0 | 63.4 | deg | schematic op-amp | met |
-| control-loop phase margin, worst selection | at least 45 | 61.2 | 60.7 | 59.8 | deg | extracted core | met |
-| the same, core alone | at least 45 | 60.7 | 59.0 | 59.3 | deg | extracted core | met |
+| nonlinearity lambda | -0.5 to 0.5 (stretch 0.15) | 0.047 | 0.032 | 0.043 | % | extracted core | met, stretch met |
+| ratio error at 2 pF | -1 to 1 | -0.048 | -0.146 | 0.003 | % | extracted core | met |
+| ratio error at 8 pF | -1 to 1 | -0.027 | -0.060 | -0.032 | % | extracted core | met |
+| ratio error at 16 pF | -1 to 1 | -0.111 | -0.088 | -0.208 | % | extracted core | met |
+| test-mode ratio M | 0.49 to 0.51 | 0.50008 | 0.50003 | 0.50072 | | extracted core, selects from cesta_seq | met |
+| the same, four fixed-seed mismatch samples a corner | 0.49 to 0.51 | 0.49991 to 0.49997 | 0.49991 to 0.49997 | 0.50040 to 0.50084 | | extracted core, selects from cesta_seq | met |
+| integrator phase margin, worst load | at least 55 | 66.3 | 69.0 | 63.4 | deg | schematic op-amp | met |
+| control-loop phase margin, worst selection | at least 45 | 60.8 | 60.1 | 59.3 | deg | extracted core | met |
+| the same, core alone | at least 45 | 60.2 | 58.4 | 58.8 | deg | extracted core | met |
 | VRST buffer phase margin, worst selection | at least 45 | 64.8 | 68.6 | 62.9 | deg | schematic | met |
-| model period against transistors, 8 pF | -2 to 2 | -0.131 | -0.060 | -0.311 | % | model | met |
+| VDD current with EN low | at most 0.1 at tt, 2 at every corner | 0.075 | 0.041 | 1.243 | uA | extracted core | met |
+| wake-up to the end of the fourth period | at most 5 | 2.672 | 2.916 | 2.783 | us | extracted core | met |
+| OSC pulses under 20 ns over both EN edges | 0 | 0 | 0 | 0 | | extracted core | met |
+| VDD current after a sequencer frame from power-down | at most 0.1 | 0.071 | | | uA | extracted core, cesta_seq through d_cosim | met (tt only) |
+| timeout bits of that frame | 0 | 0 | | | | extracted core, cesta_seq through d_cosim | met (tt only) |
+| reading change for a 1% VDD step within a frame, 16 pF | -1 to 1 | 0.625 | 0.349 | 0.794 | %/% | extracted core | met |
+| model period against transistors, 8 pF | -2 to 2 | -0.131 | -0.062 | -0.311 | % | model | met |
 | sequencer bench failures | 0 | 0 | | | | Icarus, around the model | met |
 | unknown outputs after reset | 0 | 0 | | | | Icarus | met |
-| setup slack, slow and fast corner, 5% derate | at least 0 | 1.671 and 1.867 | | | ns | routed sequencer | met |
-| hold slack, slow and fast corner, 5% derate | at least 0 | 0.368 and 0.124 | | | ns | routed sequencer | met |
+| setup slack, slow and fast corner, 5% derate | at least 0 | 1.605 and 1.844 | | | ns | routed sequencer | met |
+| hold slack, slow and fast corner, 5% derate | at least 0 | 0.352 and 0.119 | | | ns | routed sequencer | met |
 | route and antenna violations | 0 | 0 | | | | routed sequencer | met |
 
-Both configurations ended SIGNOFF PASS, with every row met at every corner and the four planted
-faults caught. The VRST buffer's row is the project's own. In the same run the model's period at
-8 pF was 513.22, 562.30 and 479.92 ns against 513.90, 562.64 and 481.42 ns on transistors. The
-sequencer counted 123, 206 and 164 clk cycles over four periods of the offset, reference and
-test phases at tt, which gives M = 0.494 at that resolution.
-
-The converter draws 0.315 mW at tt at the full-scale rate (fullscale bench). The drawn core
-(op-amp, control OTA with M3, C_INT and C_OFF) covers 319.5 x 147.9 um (47,284 um2). The other
-blocks are not drawn yet, so the converter's area is not known. The sequencer has 726 cells
-after placement and routing.
+Both configurations ended SIGNOFF PASS, with every row met at every corner and the five planted
+faults caught. The VRST buffer's row and the power-down, single-frame and supply rows are the
+project's own. The converter draws 0.315 mW at tt at the full-scale rate (fullscale bench). The
+drawn core (op-amp, control OTA with M3, C_INT, C_OFF and their power-down switches) covers
+330.0 x 149.9 um (49,494 um2). The other blocks are not drawn yet, so the converter's area is not
+known. The sequencer has 1578 cells after placement and routing.
 
 ## Stability
 
@@ -265,18 +268,18 @@ sensor is not selected, a 16 pF sensor stays on the pins.
 
 | Selection | 100 ohm leads | 500 ohm leads |
 |---|---|---|
-| offset | no crossover / no crossover / 90.3 | no crossover / no crossover / 90.3 |
-| reference | 70.3 / 68.0 / 70.2 | 70.4 / 68.0 / 70.3 |
-| test | 82.6 / 78.6 / 83.4 | 82.7 / 78.7 / 83.4 |
-| reference and test | 66.2 / 64.4 / 65.9 | 66.3 / 64.5 / 65.9 |
-| 1 pF sensor | 107.7 / 108.0 / 104.1 | 107.5 / 107.8 / 103.9 |
-| 8 pF sensor | 71.0 / 70.8 / 68.7 | 68.7 / 68.5 / 66.5 |
-| 16 pF sensor | 64.5 / 64.1 / 62.8 | 61.6 / 61.1 / 59.9 |
-| 8 pF sensor and reference | 65.2 / 64.5 / 63.7 | 64.5 / 63.8 / 63.0 |
-| 16 pF sensor and reference | 62.6 / 62.0 / 61.2 | 61.2 / 60.7 / 59.8 |
+| offset | no crossover / no crossover / 90.2 | no crossover / no crossover / 90.2 |
+| reference | 69.8 / 67.4 / 69.8 | 69.9 / 67.5 / 69.9 |
+| test | 82.3 / 78.2 / 83.0 | 82.3 / 78.3 / 83.1 |
+| reference and test | 65.7 / 63.8 / 65.4 | 65.8 / 63.9 / 65.4 |
+| 1 pF sensor | 107.7 / 107.9 / 104.0 | 107.5 / 107.8 / 103.8 |
+| 8 pF sensor | 70.6 / 70.4 / 68.3 | 68.4 / 68.1 / 66.1 |
+| 16 pF sensor | 64.0 / 63.6 / 62.4 | 61.1 / 60.6 / 59.5 |
+| 8 pF sensor and reference | 64.7 / 64.0 / 63.3 | 64.0 / 63.3 / 62.5 |
+| 16 pF sensor and reference | 62.1 / 61.4 / 60.8 | 60.8 / 60.1 / 59.3 |
 
-The same deck on the extracted core alone with bench bias (stab_core) reads 0.1 to 1.7 degrees
-lower, 59.0 degrees at its worst (16 pF sensor and reference, 500 ohm, ss_cold). The crossover
+The same deck on the extracted core alone with bench bias (stab_core) reads 58.4 degrees at its
+worst (ss_cold). The crossover
 is 3.8 to 4.2 MHz in the worst case and falls to about 0.7 MHz with a 1 pF sensor. With a 1 pF
 sensor and 3 pF pads the loop does not reach the hold at V_CTL before X empties: V_INT comes
 within 16 to 19 mV of V_CTL and then ramps on, while X still reaches ground well before the trip

@@ -495,3 +495,11 @@ at tt unless an entry names another view or corner.
   faults 264 s and cesta_core 158 s, with every figure equal to the first run's. The runs simulated 12.2 us (convert), 12.9 us (fullscale), 10.3 us
   (ratio), 16.5 us (lambda) and 10.7 us (testmode) at tt, against 11.3, 13.6, 9.8, 15.5 and
   about 10.7 us with two periods and fixed phase times.
+- The `.ci/run` of ac1f685 (power-down, single frame, supply step, the differential frame in the
+  sequencer) took 39.4 minutes on 8 cores with the machine alone: the spec check 1841 s, the
+  faults 330 s and cesta_core 170 s. A first run of 71bf3c0 had a separate supply deck at every
+  corner (about 450 core-seconds each), ran the power-down deck at a 2 ns step limit, where its
+  planted-fault run stopped with "timestep too small" 3.7 us after the second wake-up, and ran
+  the start-up deck to a fixed 5.2 us. The supply step is now a fourth fullscale phase, the
+  power-down schedule and the start-up deck end on OSC edges (start-up 72 s at ss_cold against
+  136 s), and the power-down deck is back at 0.5 ns (235 s at tt).

@@ -33,15 +33,15 @@ the extracted core at tt, ss_cold and ff_hot. The bench breaks the control loop 
 core and the multiplexer, with cesta_mux and cesta_caps as loads and the bench harness's pin
 loads, at every selection of a frame with 100 ohm and 500 ohm leads, and its figure is the
 worst case. The figures below come from `make layout` and `signoff run signoff/cesta_core.toml`
-at commit 8999f6d (SIGNOFF PASS).
+in the `.ci/run` of commit ac1f685 (SIGNOFF PASS).
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout decks | no errors |
-| LVS | 43 devices and 12 ports match |
-| area | 319.5 x 147.9 um (47,284 um2) |
-| extracted wiring capacitance | 1,092 fF |
-| control-loop margin, worst selection (16 pF sensor joined to the reference, 500 ohm) | 60.7 / 59.0 / 59.3 deg at tt / ss_cold / ff_hot, limit 45 |
+| LVS | 46 devices and 14 ports match |
+| area | 330.0 x 149.9 um (49,494 um2) |
+| extracted wiring capacitance | 1,158 fF |
+| control-loop margin, worst selection (16 pF sensor joined to the reference, 500 ohm) | 60.2 / 58.4 / 58.8 deg at tt / ss_cold / ff_hot, limit 45 |
 
 signoff/cesta_cap.toml gives cesta_core its layout key, so every converter bench simulates the
 extracted core. The op-amp and the OTA stay listed there for stab_int, which breaks the
