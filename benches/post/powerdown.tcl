@@ -60,29 +60,6 @@ proc powerdown::short_pulses {times values level start end width} {
     return [list $count $shortest]
 }
 
-# Time average over the samples between two times, divided by the span they cover
-proc powerdown::mean {times values start end} {
-    set area 0.0
-    set first {}
-    set previous_time {}
-    foreach time $times value $values {
-        if {$time < $start || $time > $end} {
-            continue
-        }
-        if {$previous_time eq ""} {
-            set first $time
-        } else {
-            set area [expr {$area + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    if {$first eq "" || $previous_time <= $first} {
-        error "no samples between $start and $end"
-    }
-    return [expr {$area / ($previous_time - $first)}]
-}
-
 # Largest absolute value of a column between two times
 proc powerdown::largest {times values start end} {
     set zeros [lrepeat [llength $values] 0.0]
@@ -153,9 +130,9 @@ proc powerdown::report {folder vdd} {
 
         # Average the settled currents
         set from [expr {$up - $settle_window}]
-        set supply [mean $times [wave::column $table isupply] $from $up]
-        set reference [mean $times $into_pin $from $up]
-        set volts [mean $times $pin $from $up]
+        set supply [wave::span_average $times [wave::column $table isupply] $from $up]
+        set reference [wave::span_average $times $into_pin $from $up]
+        set volts [wave::span_average $times $pin $from $up]
         puts [format "idle_ua_%s = %.5f" $label [expr {1e6 * $supply}]]
         puts [format "iref_ua_%s = %.4f" $label [expr {1e6 * $reference}]]
         puts [format "pin_mv_%s = %.4f" $label [expr {1e3 * $volts}]]

@@ -37,29 +37,6 @@ proc single::read_frame {path} {
     return $frame
 }
 
-# Time average over the samples between two times, divided by the span they cover
-proc single::mean {times values start end} {
-    set area 0.0
-    set first {}
-    set previous_time {}
-    foreach time $times value $values {
-        if {$time < $start || $time > $end} {
-            continue
-        }
-        if {$previous_time eq ""} {
-            set first $time
-        } else {
-            set area [expr {$area + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    if {$first eq "" || $previous_time <= $first} {
-        error "no samples between $start and $end"
-    }
-    return [expr {$area / ($previous_time - $first)}]
-}
-
 # Print every figure of the bench
 proc single::report {folder vdd} {
     variable settle_window
@@ -109,7 +86,7 @@ proc single::report {folder vdd} {
     if {$end - $settle_window < [lindex $falls 0]} {
         error "the idle time after EN falls is shorter than [format %.3g $settle_window] s"
     }
-    set idle [mean $times [wave::column $table isupply] [expr {$end - $settle_window}] $end]
+    set idle [wave::span_average $times [wave::column $table isupply] [expr {$end - $settle_window}] $end]
     puts [format "idle_ua = %.5f" [expr {1e6 * $idle}]]
 }
 

@@ -203,6 +203,29 @@ proc wave::average {times values start end} {
     return [expr {$area / ($end - $start)}]
 }
 
+# Time average over the samples between two times, divided by the span that they cover
+proc wave::span_average {times values start end} {
+    set area 0.0
+    set first {}
+    set previous_time {}
+    foreach time $times value $values {
+        if {$time < $start || $time > $end} {
+            continue
+        }
+        if {$previous_time eq ""} {
+            set first $time
+        } else {
+            set area [expr {$area + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {$first eq "" || $previous_time <= $first} {
+        error "no samples between $start and $end"
+    }
+    return [expr {$area / ($previous_time - $first)}]
+}
+
 # Largest absolute difference of two columns between two times
 proc wave::max_distance {times values reference start end} {
     set largest {}
