@@ -53,7 +53,7 @@ aen [off1 off2] en_d schedule_nor
 aout [en_d off2 done_d] [en_src host_off done] schedule_out
 .model schedule_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
-* host reference switched off, 10 ns edges
+* host reference switched off, 200 ps edges
 GHOST iref_pin vbench host_off 0 {20u/vdd}
 RHOST host_off 0 1meg
 RDONE done 0 1meg

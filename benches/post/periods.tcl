@@ -245,14 +245,13 @@ proc periods::report {bench folder vdd} {
             puts [format "power_mw = %.5f" [expr {1000.0 * $vdd * $current}]]
 
             # Work out the reading's change with the raised supply
-            set steady $reading
             set stepped [expr {$reference * [ratio $phases stepped]}]
             set step_pct [expr {100.0 * ([phase_supply $table $phases stepped] / [phase_supply $table $phases sensor] - 1.0)}]
             if {abs($step_pct) < 0.1} {
                 error [format "the supply moved by %.4f%% between the sensor phases" $step_pct]
             }
-            set sensitivity [expr {100.0 * ($stepped / $steady - 1.0) / $step_pct}]
-            puts [format "sensor_pf = %.5f" $steady]
+            set sensitivity [expr {100.0 * ($stepped / $reading - 1.0) / $step_pct}]
+            puts [format "sensor_pf = %.5f" $reading]
             puts [format "stepped_pf = %.5f" $stepped]
             puts [format "supply_step_pct = %.4f" $step_pct]
             puts [format "sensitivity = %.4f" $sensitivity]
