@@ -327,7 +327,7 @@ cells as they stood. These cases came out of it.
 Found while building
 --------------------
 
-One more case came up while the sequencer was first run around the transistors.
+These cases came up while the converter was built and run.
 
 .. list-table::
    :header-rows: 1
@@ -347,3 +347,9 @@ One more case came up while the sequencer was first run around the transistors.
      - The first phase after reset skips six more periods (WARMUP in cesta_seq).
      - Every converter bench, whose phases are timed by cesta_seq through d_cosim, at every
        corner, and testmode over mismatch; the seq bench checks the edges each phase spans.
+   * - B2
+     - Datasheet claims failed with a slowly rising reference, slow transistors with fast
+       passives at -20 C, and 500 ohm leads at ff, 1.08 V, 85 C.
+     - serious
+     - None. The datasheet states each bound.
+     - Not benched.

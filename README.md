@@ -45,7 +45,7 @@ about 26 ns/pF. doc/datasheet.md describes operation, timing and integration in 
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IREF | input | 20 uA reference current, sunk; tied to VSS while EN is low |
+| IREF | input | 20 uA reference current, sunk; tied to VSS while EN is low. It must be at 20 uA as EN rises (the benches switch it within 200 ps): one still rising when the 0.3 us wake-up hold ends makes the comparator chatter on OSC and the first frame read low, so turn a slower reference on before raising start |
 | EN | input | high converts, low powers down |
 | SNS_A, SNS_B | analog | sensor drive and pickup pins |
 | SEL_SNS, SEL_REF, SEL_TST | input | drive-side selects, any combination, none selected is the offset phase |
@@ -93,16 +93,18 @@ cesta_core with DRC, LVS, its row and its layout fault.
 
 pm_vrst and the power-down, single-frame and supply rows are the project's own. The stability
 rows are the worst of every selection that a frame or the lambda measurement uses, with 100 ohm
-and 500 ohm leads. Each lead should stay at 500 ohm or less, which keeps ratio_16p within 1% and
-the control loop at 59.8 degrees or more at every corner (doc/leads.md). From the model, a
-reading at N = 128 has 8.3 fF rms of noise at 16 pF (9.1 effective bits), a frame costs 88 nJ
-with the host's reference, and ten frames a second average 0.97 uW (doc/datasheet.md). `make
-sweep` read sensors of 1 to 14 pF, a 5.6 pF lambda pair and an open sensor at every corner
-without a simulator stop, within 0.21% of reading, and shorted pins stopped OSC in the sensor
-phase (doc/sweep.md, commit 8a8512d, the same circuit). signoff/pending lists what is open: the
-hold at V_CTL with a 1 pF sensor, which the plan asks for and which is not reached
-(doc/pickup.md), the converter's part of the differential mode, the layout of the blocks outside
-cesta_core, and the CI time.
+and 500 ohm leads. `make leads` swept tt, ss_cold and ff_hot only, where 500 ohm leads keep
+ratio_16p within 1% and the control loop at 59.8 degrees or more (doc/leads.md). With fast
+transistors at 85 C and 1.08 V, a 16 pF sensor behind 500 ohm leads fails the 1% ratio row, so
+over the whole supply and temperature range each lead should stay at 100 ohm, the value every
+bench uses. From the model, a reading at N = 128 has 8.3 fF rms of noise at 16 pF (9.1 effective
+bits), a frame costs 88 nJ with the host's reference, and ten frames a second average 0.97 uW
+(doc/datasheet.md). `make sweep` read sensors of 1 to 14 pF, a 5.6 pF lambda pair and an open
+sensor at every corner without a simulator stop, within 0.21% of reading, and shorted pins
+stopped OSC in the sensor phase (doc/sweep.md, commit 8a8512d, the same circuit).
+signoff/pending lists what is open: the hold at V_CTL with a 1 pF sensor, which the plan asks for
+and which is not reached (doc/pickup.md), the converter's part of the differential mode, the
+layout of the blocks outside cesta_core, and the CI time.
 
 ## Using it
 

@@ -22,7 +22,7 @@ real-number model of cesta_top for system simulation.
 | cesta_top pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IREF | input | 20 uA reference current, sunk; tied to VSS while EN is low |
+| IREF | input | 20 uA reference current, sunk; tied to VSS while EN is low. It must be at 20 uA as EN rises (the benches switch it within 200 ps): one still rising when the 0.3 us wake-up hold ends makes the comparator chatter on OSC and the first frame read low, so turn a slower reference on before raising start |
 | EN | input | high converts, low powers down |
 | SNS_A | analog | sensor drive plate |
 | SNS_B | analog | sensor pickup plate |
@@ -96,7 +96,7 @@ A phase whose OSC shows no rising edge for 1024 clk cycles (10.24 us) ends with 
 status word and the four 20-bit counts are shifted out MSB first after a start bit, one bit per
 clk cycle on the rising edge, 97 cycles in all, so you should sample sdo on the falling edge.
 The first phase after EN rises lets eight periods pass before it counts, so the first frame
-after a wake-up is valid.
+after a wake-up is valid when the reference is at 20 uA as EN rises.
 
 ## Power-down and single-shot frames
 
@@ -104,7 +104,10 @@ With EN low the converter draws only leakage. The IREF pin is tied to VSS, so no
 conducts whatever the host's source does. Every VDD branch is off, both ladders and the two
 followers included, and every node that would float is held. A transfer under way when EN falls
 runs on for about 35 ns before OSC is forced low, and no new transfer starts, so OSC never
-carries a pulse shorter than 20 ns.
+carries a pulse shorter than 20 ns as EN falls. As EN rises, the comparator is held off for
+0.3 us while the bias comes up. The row below holds at tt, ss_cold and ff_hot, but with slow
+transistors and fast resistors and capacitors at 1.08 V and -20 C a pulse shorter than 20 ns can
+still come in the first periods after EN rises, which the first phase discards.
 
 | EN | state |
 |---|---|
@@ -132,7 +135,10 @@ host's supply whatever the converter does (24 uW at 1.2 V). A single reading the
 follows:
 
 1. Raise start for at least two clk cycles. The sequencer raises en and busy, and the host
-   turns its reference on with en.
+   turns its reference on with en. The 20 uA must be at its value as EN rises (the benches
+   switch it within 200 ps). A reference still rising when the converter's 0.3 us wake-up hold
+   ends makes the comparator chatter on OSC and the first frame read low, so turn a slower
+   reference on before you raise start.
 2. The converter wakes within 5 us and the sequencer counts the four phases.
 3. en falls at the last counted edge. The host turns its reference off, and the converter is
    powered down again.
@@ -294,8 +300,9 @@ Each sensor pin must see no more than 3 pF to ground (pad, ESD, bond and lead) i
 below, and the benches load every pin with exactly that and 100 ohm of lead. The plate shorts
 discharge the sensor through both leads in every reset, so the lead resistance sets an error at
 16 pF, and the leads sit inside the control loop, so they also cost phase margin. `make leads`
-swept fullscale and the control loop's worst-case margin at every corner with 100, 250, 500 and
-1000 ohm a lead (schematic with the extracted core, doc/leads.md, commits f566d35 and 853b659).
+swept fullscale and the control loop's worst-case margin at tt, ss_cold and ff_hot only, with
+100, 250, 500 and 1000 ohm a lead (schematic with the extracted core, doc/leads.md, commits
+f566d35 and 853b659).
 
 | Lead (ohm) | ratio_16p tt / ss_cold / ff_hot (%) | control-loop margin, worst selection, tt / ss_cold / ff_hot (deg) |
 |---|---|---|
@@ -304,8 +311,11 @@ swept fullscale and the control loop's worst-case margin at every corner with 10
 | 500 | -0.56 / -0.42 / -0.77 | 61.2 / 60.7 / 59.8 |
 | 1000 | -1.90 / -1.46 / -2.47 | 58.4 / 57.8 / 56.8 |
 
-You should keep each lead at 500 ohm or less. ratio_16p at ff_hot sets that limit, and the
-control loop keeps 59.8 degrees or more there, against the specification's 45.
+At those three corners 500 ohm a lead keeps ratio_16p within 1%, ff_hot setting the limit, and
+the control loop at 59.8 degrees or more, against the specification's 45. With fast transistors
+at 85 C and 1.08 V, a 16 pF sensor behind 500 ohm leads fails the 1% ratio row. Over the whole
+supply and temperature range you should therefore keep each lead at 100 ohm, the value every
+bench uses.
 
 ## Plots
 
