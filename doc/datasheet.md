@@ -105,9 +105,10 @@ conducts whatever the host's source does. Every VDD branch is off, both ladders 
 followers included, and every node that would float is held. A transfer under way when EN falls
 runs on for about 35 ns before OSC is forced low, and no new transfer starts, so OSC never
 carries a pulse shorter than 20 ns as EN falls. As EN rises, the comparator is held off for
-0.3 us while the bias comes up. The row below holds at tt, ss_cold and ff_hot, but with slow
-transistors and fast resistors and capacitors at 1.08 V and -20 C a pulse shorter than 20 ns can
-still come in the first periods after EN rises, which the first phase discards.
+0.3 us while the bias comes up. The powerdown bench's count of pulses shorter than 20 ns (table
+below) is 0 at tt, ss_cold and ff_hot, but with slow transistors and fast resistors and capacitors
+at 1.08 V and -20 C such a pulse can still come in the first periods after EN rises, which the
+first phase discards.
 
 | EN | state |
 |---|---|
